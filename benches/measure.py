@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# measure.py    Figures of the lewstim benches from their data
+# ------------------------------------------------------------------------------
+"""Figures of the lewstim benches, computed from the tables that the decks write.
+
+Run after a deck as ``python3 benches/measure.py KIND FILE``; prints ``name = value``
+lines. Every reader refuses a missing, short or garbled table.
+"""
+
+import math
+import re
+import sys
+
+FULL_SCALE = 1.008e-3
+UNIT = 16e-6
+CODES = 64
+TRIM_CODES = 32
+RESET_TRIM = 16
+
+
+class DataError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- table reading
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}") from None
+    if len(lines) < 2:
+        raise DataError(f"{path}: no data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise DataError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name, length=None):
+    if name not in table:
+        raise DataError(f"column {name} is missing")
+    values = table[name]
+    if length is not None and len(values) != length:
+        raise DataError(f"column {name} has {len(values)} rows, not {length}")
+    return values
+
+
+# ---------------------------------------------------------------- static sweeps
+
+def dnl(currents):
+    """Endpoint DNL and INL in LSB, and the LSB unit against the mean unit, in uA."""
+    if len(currents) != CODES:
+        raise DataError(f"{len(currents)} codes, not {CODES}")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise DataError("full scale is not above code 0")
+    steps = [(currents[k + 1] - currents[k]) / lsb - 1 for k in range(CODES - 1)]
+    levels = [(currents[k] - currents[0]) / lsb - k for k in range(CODES)]
+    return {
+        "dnl_lsb": max(abs(step) for step in steps),
+        "inl_lsb": max(abs(level) for level in levels),
+        "unit_current_ua": UNIT * (currents[1] - currents[0]) / lsb * 1e6,
+    }
+
+
+def trim(currents):
+    """Span below and above the reset code, worst step error, untrimmed error."""
+    if len(currents) != TRIM_CODES:
+        raise DataError(f"{len(currents)} trim codes, not {TRIM_CODES}")
+    reset = currents[RESET_TRIM]
+    if reset <= 0:
+        raise DataError("no current at the reset code")
+    steps = [currents[k + 1] - currents[k] for k in range(TRIM_CODES - 1)]
+    mean = (currents[-1] - currents[0]) / (TRIM_CODES - 1)
+    if mean <= 0:
+        raise DataError("trim does not raise the current")
+    return {
+        "trim_down_pct": (1 - currents[0] / reset) * 100,
+        "trim_up_pct": (currents[-1] / reset - 1) * 100,
+        "trim_step_error": max(abs(step - mean) for step in steps) / mean,
+        "fs_untrimmed_error_pct": (reset / FULL_SCALE - 1) * 100,
+    }
+
+
+def worst(errors):
+    """The error of largest magnitude, sign kept."""
+    if not errors:
+        raise DataError("no values to pick from")
+    return max(errors, key=abs)
+
+
+def compliance(phase_a_low, phase_a_high, phase_b_low, phase_b_high):
+    """Change of full-scale current from the low to the high load, worse phase, in %."""
+    for value in (phase_a_low, phase_b_low):
+        if value <= 0:
+            raise DataError("no current into the low load")
+    return {"compliance_pct": abs(worst([phase_a_high / phase_a_low - 1, phase_b_high / phase_b_low - 1])) * 100}
+
+
+def offstate(current_positive, current_negative, cell_volts=0.2, load_ohms=1e3):
+    """Discharge current in the off state against a perfect short, worse polarity, in %."""
+    ideal = cell_volts / load_ohms
+    return {"off_discharge_pct": min(current_positive, current_negative) / ideal * 100}
+
+
+# ---------------------------------------------------------------- start-up transient
+
+def integrate(times, values, start, stop):
+    """Trapezoidal integral of a sampled signal between two instants."""
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right <= left:
+            continue
+        span = times[k] - times[k - 1]
+        slope = (values[k] - values[k - 1]) / span
+        at_left = values[k - 1] + slope * (left - times[k - 1])
+        at_right = values[k - 1] + slope * (right - times[k - 1])
+        total += (at_left + at_right) / 2 * (right - left)
+    return total
+
+
+def edges(times, values, threshold, rising=True):
+    """Instants where a signal crosses a threshold in one direction, interpolated."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - threshold, values[k] - threshold
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * before / (before - after))
+    return found
+
+
+def windows(times, high, threshold):
+    """(start, stop) of every interval where a logic signal is high."""
+    starts = edges(times, high, threshold, True)
+    stops = edges(times, high, threshold, False)
+    if high[0] >= threshold:
+        starts = [times[0]] + starts
+    pairs = []
+    for start in starts:
+        later = [stop for stop in stops if stop > start]
+        pairs.append((start, later[0] if later else times[-1]))
+    return pairs
+
+
+def startup(table, vddd):
+    """Figures of one start-up run: calibration, pulse, charge and idle current."""
+    threshold = vddd / 2
+    times = column(table, "time")
+    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
+        raise DataError("time column is short or not increasing")
+    load = column(table, "iload")
+    clock = column(table, "sig_clk")
+    reset = column(table, "sig_rst_n")
+    done = column(table, "sig_cal_done")
+    p1, p2, n1, n2 = (column(table, "sig_" + name) for name in ("p1", "p2", "n1", "n2"))
+    phase_a = [min(high, low) for high, low in zip(p1, n2)]
+    phase_b = [min(high, low) for high, low in zip(p2, n1)]
+    busy = column(table, "sig_busy")
+    supply = column(table, "isupply")
+
+    releases = edges(times, reset, threshold, True)
+    finished = edges(times, done, threshold, True)
+    if not releases or not finished or finished[0] <= releases[0]:
+        raise DataError("calibration never finished after reset release")
+    rising = edges(times, clock, threshold, True)
+    cycles = sum(1 for edge in rising if releases[0] < edge <= finished[0])
+
+    a_windows, b_windows, busy_windows = (windows(times, signal, threshold) for signal in (phase_a, phase_b, busy))
+    if len(a_windows) != 1 or len(b_windows) != 1 or len(busy_windows) != 1:
+        raise DataError(f"expected one pulse, found {len(a_windows)} A, {len(b_windows)} B and {len(busy_windows)} busy windows")
+    (a_start, a_stop), (b_start, b_stop), (pulse_start, pulse_stop) = a_windows[0], b_windows[0], busy_windows[0]
+    if not pulse_start < a_start < a_stop <= b_start < b_stop < pulse_stop:
+        raise DataError("phases out of order")
+
+    # The first fifth of a phase holds the loop's recovery, and the last
+    # twentieth the bridge's delay behind the controller's edge.
+    def settled_mean(start, stop):
+        begin, end = start + 0.2 * (stop - start), stop - 0.05 * (stop - start)
+        return integrate(times, load, begin, end) / (end - begin)
+
+    current_a = settled_mean(a_start, a_stop)
+    current_b = -settled_mean(b_start, b_stop)
+    errors = [(current / FULL_SCALE - 1) * 100 for current in (current_a, current_b)]
+
+    running, charge, peak = 0.0, [], 0.0
+    for k in range(1, len(times)):
+        if times[k] > pulse_start:
+            break
+        running += (load[k] + load[k - 1]) / 2 * (times[k] - times[k - 1])
+        peak = max(peak, abs(running))
+
+    idle_from = pulse_stop + 0.5 * (times[-1] - pulse_stop)
+    if times[-1] - idle_from < 1e-6:
+        raise DataError("less than 1 us of idle after the pulse")
+    return {
+        "cal_cycles": cycles,
+        "fs_error_pct": worst(errors),
+        "fs_error_a_pct": errors[0],
+        "fs_error_b_pct": errors[1],
+        "net_charge_pc": abs(integrate(times, load, pulse_start, pulse_stop)) * 1e12,
+        "powerup_charge_pc": peak * 1e12,
+        "idle_current_ua": integrate(times, supply, idle_from, times[-1]) / (times[-1] - idle_from) * 1e6,
+    }
+
+
+def analysis_seconds(path):
+    """CPU time of the analyses, from the line that ngspice's 'rusage time' prints."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    if not found:
+        raise DataError(f"{path}: no analysis time")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise DataError(f"{path}: analysis time {found[-1]} is not a number") from None
+
+
+# ---------------------------------------------------------------- command line
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[0] not in ("dnl", "trim", "compliance", "offstate", "startup"):
+        print("usage: measure.py dnl|trim|compliance|offstate|startup FILE [VDDD [LOG]]", file=sys.stderr)
+        return 2
+    kind, path = arguments[0], arguments[1]
+    try:
+        table = read_table(path)
+        if kind == "dnl":
+            figures = dnl(column(table, "iout", CODES))
+        elif kind == "trim":
+            figures = trim(column(table, "iout", TRIM_CODES))
+        elif kind == "compliance":
+            values = [column(table, name, 1)[0] for name in ("ia_low", "ia_high", "ib_low", "ib_high")]
+            figures = compliance(*values)
+        elif kind == "offstate":
+            figures = offstate(*(column(table, name, 1)[0] for name in ("ipos", "ineg")))
+        else:
+            if len(arguments) < 3:
+                raise DataError("startup needs vddd in volts")
+            figures = startup(table, float(arguments[2]))
+            if len(arguments) > 3:
+                figures["cpu_s"] = analysis_seconds(arguments[3])
+    except (DataError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,38 @@
+* lewstim offstate: electrode discharge through the bridge in the off state
+
+.include static_sink.inc
+.csparam supply={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* off: N1, N2 and the discharge device on, sink and high side off, code 0
+alter vse dc = 0
+alter vp1 dc = 0
+alter vp2 dc = 0
+alter vn1 dc = $&supply
+alter vn2 dc = $&supply
+alter vds dc = $&supply
+alter vc5 dc = 0
+alter vc4 dc = 0
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+
+* 0.2 V left on the electrode, both polarities
+let row = vector(1)
+let ipos = vector(1)
+let ineg = vector(1)
+alter vcell dc = 0.2
+op
+let ipos[0] = -i(vmeter)
+destroy
+alter vcell dc = -0.2
+op
+let ineg[0] = i(vmeter)
+destroy
+setscale row
+wrdata offstate.txt ipos ineg
+.endc

@@ -1,0 +1,242 @@
+// ------------------------------------------------------------------------------
+// lewstim_ctrl.sv    Trim calibration and biphasic pulse sequencer
+// ------------------------------------------------------------------------------
+
+module lewstim_ctrl #(
+    parameter int SETTLE_CYCLES    = 12,
+    parameter int HOLD_CYCLES      = 3,
+    parameter int INTEGRATE_CYCLES = 1,
+    parameter int STROBE_CYCLES    = 1,
+    parameter int LEAD_CYCLES      = 5,
+    parameter int SWAP_CYCLES      = 1,
+    parameter int TAIL_CYCLES      = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pulse,
+    input  logic [7:0] width,
+    input  logic [5:0] amp,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       half,
+    output logic       cal_active,
+    output logic       cmp_rst,
+    output logic       cmp_clk,
+    output logic [5:0] code,
+    output logic       sink_en,
+    output logic       p1,
+    output logic       p2,
+    output logic       n1,
+    output logic       n2,
+    output logic       dis,
+    output logic       cal_done,
+    output logic       busy
+);
+
+  // ------------------------------------------------------------------------------
+  // States
+  // ------------------------------------------------------------------------------
+
+  typedef enum logic [3:0] {
+    OFF,
+    CAL_SETTLE,
+    SAR_HOLD,
+    SAR_INTEGRATE,
+    SAR_STROBE,
+    SAR_DECIDE,
+    LEAD,
+    PHASE_A,
+    SWAP,
+    PHASE_B,
+    TAIL
+  } state_t;
+
+  localparam logic [5:0] FULL_SCALE = 6'd63;
+  localparam logic [4:0] TRIM_RESET = 5'b10000;
+
+  // ------------------------------------------------------------------------------
+  // Reset synchroniser
+  // ------------------------------------------------------------------------------
+
+  // Every other flip-flop is cleared by rst_sync_n, so assertion reaches the
+  // outputs asynchronously while release is aligned to clk.
+  logic rst_meta_n, rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rst_sync_n, rst_meta_n} <= 2'b00;
+    else        {rst_sync_n, rst_meta_n} <= {rst_meta_n, 1'b1};
+
+  // ------------------------------------------------------------------------------
+  // Pulse request synchroniser and edge detect
+  // ------------------------------------------------------------------------------
+
+  logic pulse_meta, pulse_sync, pulse_last;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) {pulse_last, pulse_sync, pulse_meta} <= 3'b000;
+    else             {pulse_last, pulse_sync, pulse_meta} <= {pulse_sync, pulse_meta, pulse};
+
+  wire request = pulse_sync & ~pulse_last;
+  wire accept  = request & cal_done & (amp != 6'd0) & (width != 8'd0);
+
+  // ------------------------------------------------------------------------------
+  // Next state
+  // ------------------------------------------------------------------------------
+
+  state_t     state, state_next;
+  logic [7:0] count, count_next;
+  logic [4:0] trial, trial_next;
+  logic [4:0] trim_next;
+  logic [5:0] amp_held, amp_next;
+  logic [7:0] width_held, width_next;
+  logic       done_next;
+
+  wire expired = (count == 8'd0);
+
+  always_comb begin
+    state_next = state;
+    count_next = expired ? 8'd0 : count - 8'd1;
+    trial_next = trial;
+    trim_next  = trim;
+    amp_next   = amp_held;
+    width_next = width_held;
+    done_next  = cal_done;
+
+    case (state)
+      OFF:
+        if (!cal_done) begin
+          state_next = CAL_SETTLE;
+          count_next = 8'(SETTLE_CYCLES - 1);
+        end else if (accept) begin
+          state_next = LEAD;
+          count_next = 8'(LEAD_CYCLES - 1);
+          amp_next   = amp;
+          width_next = width;
+        end
+
+      // calibration
+      CAL_SETTLE:
+        if (expired) begin
+          state_next = SAR_HOLD;
+          count_next = 8'(HOLD_CYCLES - 1);
+          trim_next  = trim | trial;
+        end
+
+      SAR_HOLD:
+        if (expired) begin
+          state_next = SAR_INTEGRATE;
+          count_next = 8'(INTEGRATE_CYCLES - 1);
+        end
+
+      SAR_INTEGRATE:
+        if (expired) begin
+          state_next = SAR_STROBE;
+          count_next = 8'(STROBE_CYCLES - 1);
+        end
+
+      // The comparator holds its decision once strobed, so one sample is enough.
+      SAR_STROBE:
+        if (expired) begin
+          state_next = SAR_DECIDE;
+          count_next = 8'd0;
+          trim_next  = cmp ? trim : trim & ~trial;
+        end
+
+      SAR_DECIDE:
+        if (trial == 5'b00001) begin
+          state_next = OFF;
+          done_next  = 1'b1;
+        end else begin
+          state_next = SAR_HOLD;
+          count_next = 8'(HOLD_CYCLES - 1);
+          trial_next = trial >> 1;
+          trim_next  = trim | (trial >> 1);
+        end
+
+      // pulse
+      LEAD:
+        if (expired) begin
+          state_next = PHASE_A;
+          count_next = width_held - 8'd1;
+        end
+
+      PHASE_A:
+        if (expired) begin
+          state_next = SWAP;
+          count_next = 8'(SWAP_CYCLES - 1);
+        end
+
+      SWAP:
+        if (expired) begin
+          state_next = PHASE_B;
+          count_next = width_held - 8'd1;
+        end
+
+      PHASE_B:
+        if (expired) begin
+          state_next = TAIL;
+          count_next = 8'(TAIL_CYCLES - 1);
+        end
+
+      TAIL:
+        if (expired) state_next = OFF;
+
+      default: state_next = OFF;
+    endcase
+  end
+
+  // ------------------------------------------------------------------------------
+  // State and registered outputs
+  // ------------------------------------------------------------------------------
+
+  // Outputs are decoded from the next state and registered with it, so the
+  // level shifters never see a decoding glitch.
+  wire calibrating = (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
+                     (state_next == SAR_INTEGRATE) | (state_next == SAR_STROBE) |
+                     (state_next == SAR_DECIDE);
+  wire pulsing     = (state_next == LEAD) | (state_next == PHASE_A) | (state_next == SWAP) |
+                     (state_next == PHASE_B) | (state_next == TAIL);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      state      <= OFF;
+      count      <= 8'd0;
+      trial      <= TRIM_RESET;
+      amp_held   <= 6'd0;
+      width_held <= 8'd0;
+      trim       <= TRIM_RESET;
+      half       <= 1'b0;
+      cal_done   <= 1'b0;
+      cal_active <= 1'b0;
+      cmp_rst    <= 1'b0;
+      cmp_clk    <= 1'b0;
+      code       <= 6'd0;
+      busy       <= 1'b0;
+      {p1, p2, n1, n2, dis, sink_en} <= 6'b0011_10;
+    end else begin
+      state      <= state_next;
+      count      <= count_next;
+      trial      <= trial_next;
+      amp_held   <= amp_next;
+      width_held <= width_next;
+      trim       <= trim_next;
+      half       <= done_next;
+      cal_done   <= done_next;
+      cal_active <= calibrating;
+      cmp_rst    <= (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
+                    (state_next == SAR_DECIDE);
+      cmp_clk    <= (state_next == SAR_STROBE);
+      code       <= calibrating ? FULL_SCALE : pulsing ? amp_next : 6'd0;
+      busy       <= pulsing;
+
+      // bridge: p1 p2 n1 n2 dis sink_en
+      case (state_next)
+        PHASE_A: {p1, p2, n1, n2, dis, sink_en} <= 6'b1001_01;
+        SWAP:    {p1, p2, n1, n2, dis, sink_en} <= 6'b0101_01;
+        PHASE_B: {p1, p2, n1, n2, dis, sink_en} <= 6'b0110_01;
+        OFF:     {p1, p2, n1, n2, dis, sink_en} <= 6'b0011_10;
+        default: {p1, p2, n1, n2, dis, sink_en} <= 6'b1010_01;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    Known answers for the bench figures
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---------------------------------------------------------------- DNL
+
+def ideal_codes(unit=16e-6):
+    return [k * unit for k in range(64)]
+
+
+def test_dnl_ideal_is_zero():
+    figures = measure.dnl(ideal_codes())
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["unit_current_ua"] == pytest.approx(16.0)
+
+
+def test_dnl_one_wide_step():
+    # code 32 carries an extra 0.4 LSB, so the MSB step is wide and the rest narrow
+    currents = ideal_codes()
+    currents = [value + (0.4 * 16e-6 if k >= 32 else 0) for k, value in enumerate(currents)]
+    lsb = currents[-1] / 63
+    figures = measure.dnl(currents)
+    assert figures["dnl_lsb"] == pytest.approx(16e-6 * 1.4 / lsb - 1, rel=1e-6)
+    assert 0.35 < figures["dnl_lsb"] < 0.45
+
+
+def test_dnl_unit_is_referred_to_the_mean_unit():
+    # every current doubled: the referred unit stays 16 uA
+    assert measure.dnl(ideal_codes(32e-6))["unit_current_ua"] == pytest.approx(16.0)
+    # LSB cell 10 % strong against an ideal rest
+    currents = [k * 16e-6 + (1.6e-6 if k % 2 else 0) for k in range(64)]
+    assert measure.dnl(currents)["unit_current_ua"] == pytest.approx(16 * 17.6 / (currents[-1] / 63 * 1e6), rel=1e-9)
+
+
+def test_dnl_rejects_a_short_or_falling_sweep():
+    with pytest.raises(measure.DataError):
+        measure.dnl(ideal_codes()[:63])
+    with pytest.raises(measure.DataError):
+        measure.dnl(list(reversed(ideal_codes())))
+
+
+# ---------------------------------------------------------------- trim
+
+def linear_trim(step=0.015, untrimmed=1.0):
+    return [measure.FULL_SCALE * untrimmed * (1 + step * (k - 16)) for k in range(32)]
+
+
+def test_trim_known_spans():
+    figures = measure.trim(linear_trim())
+    assert figures["trim_down_pct"] == pytest.approx(24.0)
+    assert figures["trim_up_pct"] == pytest.approx(22.5)
+    assert figures["trim_step_error"] == pytest.approx(0, abs=1e-9)
+    assert figures["fs_untrimmed_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_trim_untrimmed_sign():
+    assert measure.trim(linear_trim(untrimmed=0.95))["fs_untrimmed_error_pct"] == pytest.approx(-5.0)
+    assert measure.trim(linear_trim(untrimmed=1.1))["fs_untrimmed_error_pct"] == pytest.approx(10.0)
+
+
+def test_trim_step_error_at_the_msb():
+    currents = linear_trim()
+    step = currents[1] - currents[0]
+    currents = [value + (0.3 * step if k >= 16 else 0) for k, value in enumerate(currents)]
+    mean = (currents[-1] - currents[0]) / 31
+    assert measure.trim(currents)["trim_step_error"] == pytest.approx((1.3 * step - mean) / mean)
+
+
+def test_trim_rejects_garbage():
+    with pytest.raises(measure.DataError):
+        measure.trim(linear_trim()[:31])
+    with pytest.raises(measure.DataError):
+        measure.trim(list(reversed(linear_trim())))
+
+
+# ---------------------------------------------------------------- compliance
+
+def test_compliance_worse_phase_in_both_orders():
+    assert measure.compliance(1e-3, 0.99e-3, 1e-3, 0.995e-3)["compliance_pct"] == pytest.approx(1.0)
+    assert measure.compliance(1e-3, 0.995e-3, 1e-3, 0.99e-3)["compliance_pct"] == pytest.approx(1.0)
+    assert measure.compliance(1e-3, 1.02e-3, 1e-3, 0.999e-3)["compliance_pct"] == pytest.approx(2.0)
+
+
+def test_compliance_rejects_no_current():
+    with pytest.raises(measure.DataError):
+        measure.compliance(0, 1e-3, 1e-3, 1e-3)
+
+
+def test_offstate_worse_polarity_in_both_orders():
+    assert measure.offstate(190e-6, 150e-6)["off_discharge_pct"] == pytest.approx(75.0)
+    assert measure.offstate(150e-6, 190e-6)["off_discharge_pct"] == pytest.approx(75.0)
+
+
+def test_offstate_open_electrode_reads_zero():
+    assert measure.offstate(1e-12, 200e-6)["off_discharge_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_worst_keeps_sign():
+    assert measure.worst([0.5, -1.5]) == -1.5
+    assert measure.worst([-1.5, 0.5]) == -1.5
+    assert measure.worst([2.0, -1.0]) == 2.0
+
+
+# ---------------------------------------------------------------- start-up
+
+def square(times, start, stop, level=1.2):
+    return [level if start <= t < stop else 0.0 for t in times]
+
+
+def startup_table(phase_a=1.008e-3, phase_b=1.008e-3, width=50e-6, cycles=47, residue=0.0):
+    step = 0.1e-6
+    times = [k * step for k in range(2600)]
+    release, done = 10e-6, 10e-6 + cycles * 1e-6 + 0.3e-6
+    a_start = 70e-6
+    a_stop = a_start + width
+    b_start = a_stop + 1e-6
+    b_stop = b_start + width
+    table = {
+        "time": times,
+        "sig_clk": [1.2 if (t % 1e-6) < 0.5e-6 else 0.0 for t in times],
+        "sig_rst_n": square(times, release, 1),
+        "sig_cal_done": square(times, done, 1),
+        "sig_p1": [max(a, c) for a, c in zip(square(times, a_start - 5e-6, a_stop), square(times, b_stop, b_stop + 2e-6))],
+        "sig_n2": square(times, a_start, b_start),
+        "sig_p2": square(times, a_stop, b_stop),
+        "sig_n1": [max(a, c) for a, c in zip(square(times, 0, a_start), square(times, b_start, 1))],
+        "sig_busy": square(times, a_start - 5e-6, b_stop + 2e-6),
+        "iload": [phase_a if a_start <= t < a_stop else -phase_b if b_start <= t < b_stop else 0.0 for t in times],
+        "isupply": [100e-6 + (phase_a if a_start <= t < b_stop else 0) for t in times],
+    }
+    if residue:
+        table["iload"] = [value + (residue if 1e-6 <= t < 2e-6 else 0) for t, value in zip(times, table["iload"])]
+    return table
+
+
+def test_startup_balanced_pulse():
+    figures = measure.startup(startup_table(), 1.2)
+    assert figures["cal_cycles"] == 47
+    assert figures["fs_error_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["net_charge_pc"] < 1
+    assert figures["idle_current_ua"] == pytest.approx(100, rel=1e-6)
+    assert figures["powerup_charge_pc"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_worse_phase_in_both_orders():
+    low_a = measure.startup(startup_table(phase_a=0.99 * 1.008e-3), 1.2)
+    low_b = measure.startup(startup_table(phase_b=0.99 * 1.008e-3), 1.2)
+    assert low_a["fs_error_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert low_b["fs_error_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert low_a["fs_error_b_pct"] == pytest.approx(0, abs=0.01)
+    high_b = measure.startup(startup_table(phase_b=1.02 * 1.008e-3), 1.2)
+    assert high_b["fs_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_startup_net_charge_known():
+    # phase B 1 % weaker over 50 us leaves 504 pC
+    figures = measure.startup(startup_table(phase_b=0.99 * 1.008e-3), 1.2)
+    assert figures["net_charge_pc"] == pytest.approx(504, rel=0.01)
+
+
+def test_startup_powerup_charge_known():
+    # 100 uA for 1 us before the pulse is 100 pC
+    figures = measure.startup(startup_table(residue=100e-6), 1.2)
+    assert figures["powerup_charge_pc"] == pytest.approx(100, rel=0.01)
+
+
+def test_startup_cycles_follow_calibration():
+    assert measure.startup(startup_table(cycles=52), 1.2)["cal_cycles"] == 52
+
+
+def test_startup_rejects_missing_signal():
+    table = startup_table()
+    del table["sig_cal_done"]
+    with pytest.raises(measure.DataError):
+        measure.startup(table, 1.2)
+
+
+def test_startup_rejects_no_calibration():
+    table = startup_table()
+    table["sig_cal_done"] = [0.0] * len(table["time"])
+    with pytest.raises(measure.DataError):
+        measure.startup(table, 1.2)
+
+
+# ---------------------------------------------------------------- files
+
+def test_reads_a_wrdata_table():
+    table = measure.read_table(os.path.join(CASES, "dnl_ideal.txt"))
+    assert measure.dnl(measure.column(table, "iout", 64))["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_command_line_prints_figures(capsys):
+    assert measure.main(["dnl", os.path.join(CASES, "dnl_ideal.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "dnl_lsb = " in printed and "unit_current_ua = 16" in printed
+
+
+@pytest.mark.parametrize("name", ["garbled_text.txt", "garbled_short_row.txt", "garbled_nan.txt"])
+def test_garbled_files_fail(name):
+    assert measure.main(["dnl", os.path.join(CASES, name)]) == 1
+
+
+def test_missing_file_fails():
+    assert measure.main(["dnl", os.path.join(CASES, "no_such_file.txt")]) == 1
+
+
+def test_unknown_kind_fails():
+    assert measure.main(["noise", os.path.join(CASES, "dnl_ideal.txt")]) == 2
+
+
+def test_analysis_time_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 12\nTotal analysis time (seconds) = 123.5\nTotal elapsed time (seconds) = 130\n")
+    assert measure.analysis_seconds(str(log)) == pytest.approx(123.5)
+
+
+def test_analysis_time_missing_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 12\n")
+    with pytest.raises(measure.DataError):
+        measure.analysis_seconds(str(log))

@@ -8,7 +8,9 @@ Run after a deck as ``python3 benches/measure.py KIND FILE``; prints ``name = va
 lines. Every reader refuses a missing, short or garbled table.
 """
 
+import cmath
 import math
+import os
 import re
 import sys
 
@@ -115,6 +117,46 @@ def offstate(current_positive, current_negative, cell_volts=0.2, load_ohms=1e3):
     """Discharge current in the off state against a perfect short, worse polarity, in %."""
     ideal = cell_volts / load_ohms
     return {"off_discharge_pct": min(current_positive, current_negative) / ideal * 100}
+
+
+# ---------------------------------------------------------------- loop gain
+
+def loop_gain(table):
+    """Loop gain from Middlebrook's double injection, as (frequency, complex) pairs."""
+    frequency = column(table, "frequency")
+    names = ("out_re", "out_im", "cg_re", "cg_im", "probe_re", "probe_im")
+    out_re, out_im, cg_re, cg_im, probe_re, probe_im = (column(table, name, len(frequency)) for name in names)
+    gains = []
+    for k, hertz in enumerate(frequency):
+        cg = complex(cg_re[k], cg_im[k])
+        probe = complex(probe_re[k], probe_im[k])
+        if cg == 0 or probe == 0:
+            raise DataError(f"no injection response at {hertz:g} Hz")
+        by_voltage = -complex(out_re[k], out_im[k]) / cg
+        by_current = (1 + probe) / -probe
+        gains.append((hertz, (by_voltage * by_current - 1) / (by_voltage + by_current + 2)))
+    return gains
+
+
+def phase_margin(gains):
+    """Phase margin in degrees at the first fall of the loop gain through 0 dB."""
+    if len(gains) < 2 or any(b[0] <= a[0] for a, b in zip(gains, gains[1:])):
+        raise DataError("frequency is short or not increasing")
+    phases, previous = [], None
+    for _, gain in gains:
+        degrees = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            degrees += 360 * round((previous - degrees) / 360)
+        phases.append(degrees)
+        previous = degrees
+    if abs(phases[0]) > 10:
+        raise DataError(f"loop phase at {gains[0][0]:g} Hz is {phases[0]:.1f} deg, not near 0: the feedback sign is wrong")
+    for k in range(1, len(gains)):
+        (low_f, low_g), (high_f, high_g) = gains[k - 1], gains[k]
+        if abs(low_g) >= 1 > abs(high_g):
+            share = math.log(abs(low_g)) / (math.log(abs(low_g)) - math.log(abs(high_g)))
+            return 180 + phases[k - 1] + share * (phases[k] - phases[k - 1])
+    raise DataError("the loop gain never falls through 0 dB")
 
 
 # ---------------------------------------------------------------- start-up transient
@@ -237,11 +279,21 @@ def analysis_seconds(path):
 # ---------------------------------------------------------------- command line
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in ("dnl", "trim", "compliance", "offstate", "startup"):
+    if len(arguments) < 2 or arguments[0] not in ("dnl", "trim", "compliance", "offstate", "stability", "startup"):
         print("usage: measure.py dnl|trim|compliance|offstate|startup FILE [VDDD [LOG]]", file=sys.stderr)
+        print("       measure.py stability FILE...", file=sys.stderr)
         return 2
     kind, path = arguments[0], arguments[1]
     try:
+        if kind == "stability":
+            figures = {}
+            for name in arguments[1:]:
+                case = os.path.basename(name).rsplit(".", 1)[0]
+                figures[f"pm_{case}"] = phase_margin(loop_gain(read_table(name)))
+            figures["phase_margin_deg"] = min(figures.values())
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         table = read_table(path)
         if kind == "dnl":
             figures = dnl(column(table, "iout", CODES))

@@ -1,6 +1,11 @@
 * lewstim offstate: electrode discharge through the bridge in the off state
 
 .include static_sink.inc
+Xota   vdd 0 vxref x cg ib_ota se lewstim_ota
+
+* A pulse leaves the electrode near vdd, so a weak pull-up holds its common
+* mode there and only the off state's own path can bring it down.
+Rcm    e1    vdd   10meg
 .csparam supply={vdd}
 
 .control
@@ -9,17 +14,12 @@ set wr_vecnames
 
 * off: N1, N2 and the discharge device on, sink and high side off, code 0
 alter vse dc = 0
+alter vcode dc = 0
 alter vp1 dc = 0
 alter vp2 dc = 0
 alter vn1 dc = $&supply
 alter vn2 dc = $&supply
 alter vds dc = $&supply
-alter vc5 dc = 0
-alter vc4 dc = 0
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
 
 * 0.2 V left on the electrode, both polarities
 let row = vector(1)

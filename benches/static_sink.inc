@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------
-* static_sink.inc    Sink, OTA and bridge under static vdd-level inputs
+* static_sink.inc    Sink and bridge under static vdd-level inputs
 * ------------------------------------------------------------------------------
-* Every logic input comes from its own source through 1 kOhm, so a deck can
-* alter one bit at a time. The electrode is a plain resistor in this fixture.
+* The electrode is a plain resistor in this fixture, since it stands for tissue.
 
 .param ibias_scale=1
 .param rload=1k
@@ -13,18 +12,24 @@ Vdd    vdd   0     {vdd}
 Ibias  vdd   ibias {10u*ibias_scale}
 
 * ---------------------------------------------------------------- logic inputs
-Vt4    st4   0     {vdd}
-Vt3    st3   0     0
-Vt2    st2   0     0
-Vt1    st1   0     0
-Vt0    st0   0     0
+* vcode and vtrim select the DAC and trim codes, so a dc sweep of either
+* steps through the codes with each point starting from the last. Every
+* logic input reaches the channel through 1 kOhm.
+.func bit(value, index) {floor((value + 0.5)/2**index) - 2*floor((value + 0.5)/2**(index + 1))}
+Vcode  code  0     63
+Vtrim  trim  0     16
+Bt4    st4   0     v = {vdd}*bit(v(trim), 4)
+Bt3    st3   0     v = {vdd}*bit(v(trim), 3)
+Bt2    st2   0     v = {vdd}*bit(v(trim), 2)
+Bt1    st1   0     v = {vdd}*bit(v(trim), 1)
+Bt0    st0   0     v = {vdd}*bit(v(trim), 0)
+Bc5    sc5   0     v = {vdd}*bit(v(code), 5)
+Bc4    sc4   0     v = {vdd}*bit(v(code), 4)
+Bc3    sc3   0     v = {vdd}*bit(v(code), 3)
+Bc2    sc2   0     v = {vdd}*bit(v(code), 2)
+Bc1    sc1   0     v = {vdd}*bit(v(code), 1)
+Bc0    sc0   0     v = {vdd}*bit(v(code), 0)
 Vhf    shf   0     0
-Vc5    sc5   0     {vdd}
-Vc4    sc4   0     {vdd}
-Vc3    sc3   0     {vdd}
-Vc2    sc2   0     {vdd}
-Vc1    sc1   0     {vdd}
-Vc0    sc0   0     {vdd}
 Vse    sse   0     {vdd}
 Vre    sre   0     0
 Vp1    sp1   0     {vdd}
@@ -53,9 +58,11 @@ Rn2    sn2   n2    1k
 Rds    sds   ds    1k
 
 * ---------------------------------------------------------------- channel
+* The deck adds the OTA, whose output joins cg directly or through a probe.
 Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp lewstim_core
-Xota   vdd 0 vxref x cg ib_ota se lewstim_ota
 Xbridge vdd 0 e1 e2 sink p1 p2 n1 n2 ds lewstim_hbridge
+XCe1   e1    0     cparasitic c=0.3p
+XCe2   e2    0     cparasitic c=0.3p
 Vrep   rep   0     {vdd/2}
 Vicmp  vdd   ib_cmp 0
 

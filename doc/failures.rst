@@ -35,6 +35,48 @@ output rose to 1.1 to 1.5 V during the vdd ramp with vddd absent. The output
 is now taken from the first latch node through one inverter and stays below
 0.11 V (levelup_power unit bench, four corners, schematic).
 
+1.4 Bridge interlock without an operating point
+-----------------------------------------------
+
+The discharge/high-side interlock is a loop through both gate senses, and
+with positive feedback around it ngspice's gmin and source stepping failed to
+find an operating point in any deck that held the bridge, mostly at
+slow_cold. In every legal static state a low command input now cuts the loop
+with a series device instead of only overriding it.
+
+1.5 Stack nodes with no path to a rail
+--------------------------------------
+
+A node between two off devices, or below an on device that carries no
+current, has almost no conductance in the PSP model, and ngspice reported a
+singular matrix. The input that is low most of the time now sits at the top
+of each stack, with small tie-downs and tie-ups for the remaining states.
+
+1.6 Thin low-side make-before-break
+-----------------------------------
+
+The first hold-off inverter (L = 6 um) gave only 0.8 ns of low-side
+make-before-break at the fast corner. At L = 12 um it gives 1.7 ns
+(hbridge_timing unit bench, fast, schematic).
+
+1.7 OTA bandwidth below target
+------------------------------
+
+The first OTA reached 2.0 MHz of GBW at tt with a 16 um input pair and 5 pF.
+A 32 um pair with 3.2 pF gives 2.9 to 4.5 MHz over the corners
+(ota_open_loop unit bench, schematic).
+
+1.8 Off state left the electrode floating
+-----------------------------------------
+
+With the sink disabled in the off state nothing held the sink node low, so
+after a pulse N1 and N2 had their sources near vdd and were cut off, and the
+electrode floated instead of being shorted. A discharge device from the sink
+node to vss, on only in the off state and interlocked with the high side,
+closes the path. The offstate bench holds the electrode's common mode near
+vdd with 10 MOhm and measures 96.6 % of the ideal discharge current (tt,
+schematic).
+
 2. Benches and tools
 ====================
 
@@ -62,14 +104,34 @@ The startup deck first wrote its data under the names clk, busy and p1, which
 are also XSPICE digital nodes of the deck, and wrdata refused them as vectors
 of another length. The data columns now carry a sig_ prefix.
 
-2.4 vlnggen output name and status
+2.4 Start-up transient stopping during the supply ramp
+------------------------------------------------------
+
+With ideal current sources for ibias and the reference, the startup deck
+stopped with "timestep too small" at the ibias node near the end of the vdd
+ramp unless reltol was 1e-4, which doubled the CPU time. The bench sources
+now have 0.3 V of compliance below vdd and 2 pF of pad and cable, as a real
+source has, and the run completes at the default reltol.
+
+2.5 Bridge unit bench measurements
+----------------------------------
+
+The bridge's Ron bench first forced 1 mA with ideal current sources and
+returned NaN at slow_cold. It now draws the current through 1 kOhm. The
+bridge timing bench first judged conduction against each replica's own
+largest current and counted gate displacement current as conduction, which
+gave a negative make-before-break and a false shoot-through. Fixed replica
+current thresholds, Gear integration and a replica twin with no drain
+voltage, whose current is subtracted, corrected both.
+
+2.6 vlnggen output name and status
 ----------------------------------
 
 vlnggen names its library after the first argument that ends in .v, so with
 .sv sources it writes a hidden ".so", and it exits with status 0 when
 Verilator fails. The Makefile renames the library and tests that it exists.
 
-2.5 Controller testbench gaps found by breaking the RTL
+2.7 Controller testbench gaps found by breaking the RTL
 -------------------------------------------------------
 
 Deliberately broken copies of the controller showed four gaps in the first

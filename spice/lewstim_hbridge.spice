@@ -9,18 +9,18 @@ xp1     e1   pg1  vdd  vdd  sg13_hv_pmos w=200u l=0.4u  ng=20 $ Ron 36 Ohm at ss
 xp2     e2   pg2  vdd  vdd  sg13_hv_pmos w=200u l=0.4u  ng=20 $ matched to xp1
 xn1     e1   ng1  sink vss  sg13_hv_nmos w=80u  l=0.45u ng=8  $ Ron 32 Ohm at ss with the source at 0.65 V
 xn2     e2   ng2  sink vss  sg13_hv_nmos w=80u  l=0.45u ng=8  $ matched to xn1
-xd      sink dg   vss  vss  sg13_hv_nmos w=10u  l=0.45u ng=1  $ discharge, about 300 Ohm, carries no pulse current
+xd      sink dg   vss  vss  sg13_hv_nmos w=10u  l=0.45u ng=1  $ discharge, about 200 Ohm, carries no pulse current
 
-* In every static state each node inside a series stack has a path of on
-* devices to its rail. A stack node that is cut off from the rail (between two
-* off devices, or below an on device with no current) has almost no
-* conductance in the PSP model, and ngspice then fails the operating point.
-* The input that is low most of the time sits at the top of each stack, and
-* a small tie-down covers the remaining state.
+* The interlock is a loop through both senses. In each legal static state a
+* command input that is low (gp1 and gp2, or dis) cuts the loop with a series
+* device instead of overriding it, because gmin and source stepping in ngspice
+* fail on the loop otherwise. Every node inside a series stack also keeps a
+* path of on devices to its rail in each static state, since a node cut off
+* from both rails has almost no conductance in the PSP model.
 
 * ---------------------------------------------------------------- P1 driver
 * The request waits for the discharge gate to read low. The skewed inverter
-* lets P1 turn on at once and holds its turn-off back by about 2.5 ns, so the
+* lets P1 turn on at once and holds its turn-off back by about 3 ns, so the
 * hand-over between P1 and P2 overlaps.
 xi1n    g1b  gp1  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ input inverter for the tie-down
 xi1p    g1b  gp1  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ input inverter for the tie-down
@@ -28,9 +28,11 @@ xa1n1   a1   gp1  a1s  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND pull-down, 
 xa1n2   a1s  dlow vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND pull-down, two in series
 xa1nt   a1s  g1b  vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  $ tie-down while gp1 is low, carries no current
 xa1p1   a1   gp1  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up
-xa1p2   a1   dlow vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up
+xa1nb   a1   gp1  m1   vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cuts the dlow pull-up while gp1 is low
+xa1p2   m1   dlow vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up, behind the cut
+xa1pt   m1   gp1  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u  ng=1  $ tie-up while gp1 is low, carries no current
 
-xo1n    on1  a1   vss  vss  sg13_hv_nmos w=0.3u l=6u    ng=1  $ weak, slow fall sets the turn-off hold-off
+xo1n    on1  a1   vss  vss  sg13_hv_nmos w=0.3u l=12u   ng=1  $ weak, slow fall sets the turn-off hold-off
 xo1p    on1  a1   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  $ strong, fast rise for turn-on
 
 xb1n1   b1   on1  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ buffer, fan-out 4
@@ -47,9 +49,11 @@ xa2n1   a2   gp2  a2s  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND pull-down, 
 xa2n2   a2s  dlow vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND pull-down, two in series
 xa2nt   a2s  g2b  vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  $ tie-down while gp2 is low, carries no current
 xa2p1   a2   gp2  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up
-xa2p2   a2   dlow vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up
+xa2nb   a2   gp2  m2   vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cuts the dlow pull-up while gp2 is low
+xa2p2   m2   dlow vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND pull-up, behind the cut
+xa2pt   m2   gp2  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u  ng=1  $ tie-up while gp2 is low, carries no current
 
-xo2n    on2  a2   vss  vss  sg13_hv_nmos w=0.3u l=6u    ng=1  $ weak, slow fall sets the turn-off hold-off
+xo2n    on2  a2   vss  vss  sg13_hv_nmos w=0.3u l=12u   ng=1  $ weak, slow fall sets the turn-off hold-off
 xo2p    on2  a2   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  $ strong, fast rise for turn-on
 
 xb2n1   b2   on2  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ buffer, fan-out 4
@@ -65,7 +69,7 @@ xb2p3   pg2  c2   vdd  vdd  sg13_hv_pmos w=24u  l=0.4u  ng=4  $ drives 0.4 pF of
 xi3n    k1   gn1  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ input inverter, 5 fF load
 xi3p    k1   gn1  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ input inverter, 5 fF load
 
-xo3n    h1   k1   vss  vss  sg13_hv_nmos w=0.3u l=6u    ng=1  $ weak, slow fall sets the turn-off hold-off
+xo3n    h1   k1   vss  vss  sg13_hv_nmos w=0.3u l=12u   ng=1  $ weak, slow fall sets the turn-off hold-off
 xo3p    h1   k1   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  $ strong, fast rise for turn-on
 
 xb3n1   j1   h1   vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ buffer, fan-out 4
@@ -77,7 +81,7 @@ xb3p2   ng1  j1   vdd  vdd  sg13_hv_pmos w=16u  l=0.4u  ng=2  $ drives 0.2 pF of
 xi4n    k2   gn2  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ input inverter, 5 fF load
 xi4p    k2   gn2  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ input inverter, 5 fF load
 
-xo4n    h2   k2   vss  vss  sg13_hv_nmos w=0.3u l=6u    ng=1  $ weak, slow fall sets the turn-off hold-off
+xo4n    h2   k2   vss  vss  sg13_hv_nmos w=0.3u l=12u   ng=1  $ weak, slow fall sets the turn-off hold-off
 xo4p    h2   k2   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  $ strong, fast rise for turn-on
 
 xb4n1   j2   h2   vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ buffer, fan-out 4
@@ -107,8 +111,10 @@ xr5n2   r5a  r1   r5b  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND3 pull-down,
 xr5n3   r5b  r2   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ NAND3 pull-down, three in series
 xr5nt   r5a  disb vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  $ tie-down while dis is low, carries no current
 xr5p1   r5   dis  vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND3 pull-up
-xr5p2   r5   r1   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND3 pull-up
-xr5p3   r5   r2   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND3 pull-up
+xr5nb   r5   dis  m5   vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cuts the sense pull-ups while dis is low
+xr5p2   m5   r1   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND3 pull-up, behind the cut
+xr5p3   m5   r2   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ NAND3 pull-up, behind the cut
+xr5pt   m5   dis  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u  ng=1  $ tie-up while dis is low, carries no current
 
 xb5n0   u4   r5   vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ buffer
 xb5p0   u4   r5   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  $ buffer

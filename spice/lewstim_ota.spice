@@ -16,7 +16,7 @@ xmpn    vbn  enb  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ pull-down, off s
 xmpc    vcn  enb  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ pull-down, off state only
 xmpp    vcp  en   vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1  $ pull-up, off state only
 xmpm    pm   en   vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1  $ pull-up, off state only
-xmcl    out  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1  $ output clamp, discharges 6 pF in about 50 ns
+xmcl    out  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1  $ output clamp, turns the cascode off within 10 ns
 
 * ---------------------------------------------------------------- bias from ib
 xmb0    vbp  vbp  vdd  vdd  sg13_hv_pmos w=4u   l=2u    ng=1  $ reference diode, 5 uA, unit
@@ -29,7 +29,7 @@ xmb6    vcp  vcp  vdd  vdd  sg13_hv_pmos w=1u   l=3u    ng=1  $ narrow diode kee
 
 * ---------------------------------------------------------------- input pair
 xmt     tail vbp  vdd  vdd  sg13_hv_pmos w=8u   l=2u    ng=2  $ tail, 10 uA, two units
-xm1     fa   inp  tail tail sg13_hv_pmos w=32u  l=0.5u  ng=4  $ weak inversion for gm, offset under 1 mV
+xm1     fa   inp  tail tail sg13_hv_pmos w=32u  l=0.5u  ng=4  $ weak inversion for gm, 1.6 mV offset sigma
 xm2     fb   inn  tail tail sg13_hv_pmos w=32u  l=0.5u  ng=4  $ matched to xm1
 
 * ---------------------------------------------------------------- folding sinks and cascodes
@@ -45,6 +45,6 @@ xmpc1   pm   vcp  sa   vdd  sg13_hv_pmos w=8u   l=1u    ng=1  $ cascode, low ove
 xmpc2   out  vcp  sb   vdd  sg13_hv_pmos w=8u   l=1u    ng=1  $ matched to xmpc1
 
 * ---------------------------------------------------------------- compensation
-xcc     out  vss  cap_cmim w=52u l=52u                         $ 5 pF dominant pole, GBW near 3.5 MHz
+xcc     out  vss  cap_cmim w=46u l=46u                         $ 3.2 pF dominant pole, loop crossover near 3.3 MHz
 
 .ends lewstim_ota

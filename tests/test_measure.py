@@ -232,3 +232,67 @@ def test_analysis_time_missing_fails(tmp_path):
     log.write_text("No. of Data Rows : 12\n")
     with pytest.raises(measure.DataError):
         measure.analysis_seconds(str(log))
+
+
+# ---------------------------------------------------------------- loop gain
+
+def injection_table(loop, split):
+    """Probe data of a known loop gain, as the voltage and current injections see it."""
+    table = {name: [] for name in ("frequency", "out_re", "out_im", "cg_re", "cg_im", "probe_re", "probe_im")}
+    for k in range(161):
+        hertz = 10 ** (k / 20)
+        gain, ratio = loop(hertz), split(hertz)
+        by_voltage = gain * (1 + ratio) + ratio
+        by_current = gain * (1 + 1 / ratio) + 1 / ratio
+        out, probe = -by_voltage, -1 / (by_current + 1)
+        table["frequency"].append(hertz)
+        for name, value in (("out", out), ("cg", 1), ("probe", probe)):
+            table[name + "_re"].append(complex(value).real)
+            table[name + "_im"].append(complex(value).imag)
+    return table
+
+
+def integrator_with_pole(hertz, unity=1e6):
+    # 100 dB at DC with its first pole at unity / 1e5, and a second pole at unity
+    return 1e5 / ((1 + 1j * hertz * 1e5 / unity) * (1 + 1j * hertz / unity))
+
+
+def test_phase_margin_known_two_pole_loop():
+    # crossover at 0.786 of the unity frequency, phase -90 - atan(0.786)
+    gains = measure.loop_gain(injection_table(integrator_with_pole, lambda f: 0.3 + 1j * f / 1e7))
+    assert measure.phase_margin(gains) == pytest.approx(90 - math.degrees(math.atan(0.78615)), abs=0.2)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    loop = lambda f: 1e3 / (1 + 1j * f / 1e3)
+    gains = measure.loop_gain(injection_table(loop, lambda f: 2.0))
+    assert measure.phase_margin(gains) == pytest.approx(90.06, abs=0.1)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    with pytest.raises(measure.DataError):
+        measure.phase_margin(measure.loop_gain(injection_table(lambda f: -1e3 / (1 + 1j * f / 1e3), lambda f: 2.0)))
+
+
+def test_phase_margin_refuses_no_crossover():
+    with pytest.raises(measure.DataError):
+        measure.phase_margin(measure.loop_gain(injection_table(lambda f: 1e9 / (1 + 1j * f / 1e3), lambda f: 2.0)))
+
+
+def test_stability_command_picks_the_worst_case(tmp_path, capsys):
+    files = []
+    for name, unity in (("loop_wide", 1e6), ("loop_narrow", 1e5)):
+        loop = lambda f, u=unity: 3162 / ((1 + 1j * f * 3162 / u) * (1 + 1j * f / 3e5))
+        table = injection_table(loop, lambda f: 2.0)
+        path = tmp_path / f"{name}.txt"
+        names = list(table)
+        rows = [" ".join(names)] + [" ".join(f"{table[n][k]:.10e}" for n in names) for k in range(len(table["frequency"]))]
+        path.write_text("\n".join(rows) + "\n")
+        files.append(str(path))
+    for order in (files, list(reversed(files))):
+        assert measure.main(["stability", *order]) == 0
+        printed = capsys.readouterr().out
+        wide = float(printed.split("pm_loop_wide = ")[1].split()[0])
+        narrow = float(printed.split("pm_loop_narrow = ")[1].split()[0])
+        worst = float(printed.split("phase_margin_deg = ")[1].split()[0])
+        assert narrow > wide and worst == pytest.approx(wide)

@@ -4,8 +4,6 @@
 
 .param vsink=0.65
 
-* KLU: Sparse 1.3 fails the operating point of the interlock loop with a P on
-.option klu
 
 vdd    vdd  0    {vdd}
 von    on   0    {vdd}
@@ -32,9 +30,27 @@ vmb1   hi   mb1  0
 rlb1   mb1  eb1  1k
 xb     vdd 0 eb1 eb2 skb off on on off off lewstim_hbridge
 
+* phase A copy for the input capacitance, each input from its own source
+vska3  skc  0    {vsink}
+rlc    ec1  ec2  1k
+vcp1   cp1  0    dc {vdd} ac 0
+vcp2   cp2  0    dc 0     ac 0
+vcn1   cn1  0    dc 0     ac 0
+vcn2   cn2  0    dc {vdd} ac 0
+vcds   cds  0    dc 0     ac 0
+xc     vdd 0 ec1 ec2 skc cp1 cp2 cn1 cn2 cds lewstim_hbridge
+
+* unloaded copies on their own supplies for the static current, off and A
+vddo   vddo 0    {vdd}
+vddq   vddq 0    {vdd}
+xo     vddo 0 eo1 eo2 sko off off on on on lewstim_hbridge
+xq     vddq 0 eq1 eq2 skq on off off on off lewstim_hbridge
+vsko   sko  0    0
+vskq   skq  0    0
+
 .control
 set num_threads=1
-save v(vdd) v(ea1) v(ea2) v(eb1) v(eb2) v(ska) v(skb) i(vma1) i(vma2) i(vmb1) i(vmb2)
+save i(vddo) i(vddq) v(vdd) v(ea1) v(ea2) v(eb1) v(eb2) v(ska) v(skb) i(vma1) i(vma2) i(vmb1) i(vmb2) i(vcp1) i(vcp2) i(vcn1) i(vcn2) i(vcds)
 op
 let ron_p1 = (v(vdd) - v(ea1))/i(vma1)
 let ron_n2 = (v(ea2) - v(ska))/i(vma2)
@@ -50,5 +66,30 @@ echo "ron_n1_ohm = $&ron_n1"
 echo "ron_n2_ohm = $&ron_n2"
 echo "ron_p_ohm = $&ron_p"
 echo "ron_n_ohm = $&ron_n"
+
+* static supply current, from a transient
+tran 1n 1u
+meas tran ioff find i(vddo) at=0.9u
+meas tran ia find i(vddq) at=0.9u
+let istat = -1e9*min(ioff, ia)
+echo "static_current_na = $&istat"
+
+* input capacitance at 10 MHz, one input at a time
+setplot op1
+set dcplot = $curplot
+foreach src vcp1 vcp2 vcn1 vcn2 vcds
+  alter $src acmag = 1
+  ac lin 1 10meg 10meg
+  let cin = abs(imag(i($src)))/(2*pi*10meg)*1e15
+  set acplot = $curplot
+  setplot $dcplot
+  let cin_$src = {$acplot}.cin
+  alter $src acmag = 0
+end
+let cmax = max(max(max(cin_vcp1, cin_vcp2), max(cin_vcn1, cin_vcn2)), cin_vcds)
+echo "input_cap_gp1_ff = $&cin_vcp1"
+echo "input_cap_gn1_ff = $&cin_vcn1"
+echo "input_cap_dis_ff = $&cin_vcds"
+echo "input_cap_max_ff = $&cmax"
 .endc
 .end

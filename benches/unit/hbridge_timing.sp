@@ -2,16 +2,18 @@
 * hbridge_timing.sp    Bridge hand-over timing and discharge interlock
 * ------------------------------------------------------------------------------
 
-* KLU: Sparse 1.3 fails the operating point of the interlock loop with a P on
-.option klu method=gear
+* Gear integration: trapezoidal steps ring in the replica currents, which are
+* driven by ideal copies of the gate voltages.
+.option method=gear
 
 .param tr=0.5n
 
 vdd    vdd  0  {vdd}
 
 * ---------------------------------------------------------------- commands
-* off, park1, A, park2, B, park1, off at 100 ns steps of 200 ns, then two
-* deliberately overlapped commands (gp1 before dis falls, dis before gp1 falls)
+* off, then park1, A, park2, B, park1 and off every 200 ns from 100 ns, then
+* two overlapped commands on purpose (gp1 rises before dis falls, dis rises
+* before gp1 falls)
 vgp1   gp1  0  pwl(0 0  100n 0  {100n+tr} {vdd}  500n {vdd}  {500n+tr} 0  900n 0  {900n+tr} {vdd}
 +                1100n {vdd}  {1100n+tr} 0  1300n 0  {1300n+tr} {vdd}  1520n {vdd}  {1520n+tr} 0)
 vgp2   gp2  0  pwl(0 0  500n 0  {500n+tr} {vdd}  900n {vdd}  {900n+tr} 0)
@@ -32,9 +34,10 @@ xmr    ref  ref 0    0  sg13_hv_nmos w=240u l=0.45u ng=24
 xms    sink ref 0    0  sg13_hv_nmos w=240u l=0.45u ng=24
 
 * ---------------------------------------------------------------- conduction sensing
-* Scaled replicas (one tenth of each switch) see the switch's own gate and
-* source with 50 mV across them. A replica current of 1 uA marks the switch
-* at 5 kOhm (starts or stops conducting), 10 uA marks it at 500 Ohm. A twin
+* Replicas of one tenth of each P and N switch (D at full size) see the
+* switch's own gate and source with 50 mV across them. A replica current of
+* 1 uA marks a P or N switch at 5 kOhm (starts or stops conducting), 10 uA
+* marks it at 500 Ohm. A twin
 * of each replica with no drain voltage carries only the gate's displacement
 * current, which is subtracted.
 ep1    gp1r 0  xdut.pg1 0 1

@@ -3,11 +3,19 @@
 * ------------------------------------------------------------------------------
 
 .param vxref=0.4 vcg=1.2
+.csparam supply={vdd}
 
 vdd    vdd  0  {vdd}
 ven    en   0  {vdd}
 vinp   inp  0  {vxref}
-ib     ib   0  5u
+
+* bias sink as in the core: a 5 uA mirror output behind a switch on en,
+* with its reference fed apart so that i(vdd) is the OTA's alone
+vbs    vb   0  {vdd}
+iref   vb   bref 5u
+xmr    bref bref 0    0  sg13_hv_nmos w=4u l=4u
+xms    ibs  bref 0    0  sg13_hv_nmos w=4u l=4u
+xsw    ib   en   ibs  0  sg13_hv_nmos w=1u l=0.45u
 
 * DC servo: inn follows out shifted down by vcg - vxref, ac drive through 1 F
 eshift fbk  0  out 0 1
@@ -28,6 +36,14 @@ tran 10n 2u
 meas tran ivdd find i(vdd) at=1.9u
 let idd_ua = -ivdd*1e6
 echo "idd_ua = $&idd_ua"
+
+* disabled
+alter ven dc = 0
+tran 10n 2u
+meas tran ivdd_off find i(vdd) at=1.9u
+let idd_off_na = -ivdd_off*1e9
+echo "idd_off_na = $&idd_off_na"
+alter ven dc = $&supply
 
 op
 let ofs = (v(inn) - v(inp))*1e3

@@ -6,6 +6,10 @@ Xota   vdd 0 vxref x cg ib_ota se lewstim_ota
 * A pulse leaves the electrode near vdd, so a weak pull-up holds its common
 * mode there and only the off state's own path can bring it down.
 Rcm    e1    vdd   10meg
+
+* 1 GOhm of junction leakage keeps the sink node defined when every device on
+* it is off, which the PSP model otherwise leaves singular.
+Rleak  sink  0     1g
 .csparam supply={vdd}
 
 .control

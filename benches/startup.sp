@@ -75,12 +75,15 @@ Vmeter e1     em     0
 Rtis   em     ec     1k
 Ctis   ec     e2     1u
 
-.include ../spice/lewstim_afe.spice
+.include $ROOT/spice/lewstim_afe.spice
 
 .save i(vmeter) i(vdd) i(vddd) v(clk_a) v(rst_a) v(done_r) v(busy_r) v(p1p) v(p2p) v(n1p) v(n2p)
 
 .control
-option method=gear
+* The shifters resolve together while vddd ramps, and at the default reltol
+* some corners then stop with "timestep too small". Gear at reltol 1e-4 holds
+* there, at about twice the CPU time.
+option method=gear reltol=1e-4
 tran 20n 190u 0 50n
 set wr_singlescale
 set wr_vecnames

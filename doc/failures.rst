@@ -111,7 +111,10 @@ With ideal current sources for ibias and the reference, the startup deck
 stopped with "timestep too small" at the ibias node near the end of the vdd
 ramp unless reltol was 1e-4, which doubled the CPU time. The bench sources
 now have 0.3 V of compliance below vdd and 2 pF of pad and cable, as a real
-source has, and the run completes at the default reltol.
+source has. A second stop came at 5.9 to 6.3 us, while the 21 level shifters
+resolve together on the vddd ramp: the tt runs and the fast run at
+ibias_scale 1.1 stopped there at the default reltol, with or without
+rshunt. The deck now runs Gear at reltol 1e-4, at about twice the CPU time.
 
 2.5 Bridge unit bench measurements
 ----------------------------------

@@ -19,6 +19,7 @@ UNIT = 16e-6
 CODES = 64
 TRIM_CODES = 32
 RESET_TRIM = 16
+HALF_CYCLE = 0.5e-6
 
 
 class DataError(Exception):
@@ -152,7 +153,7 @@ def phase_margin(gains):
     if abs(phases[0]) > 10:
         raise DataError(f"loop phase at {gains[0][0]:g} Hz is {phases[0]:.1f} deg, not near 0: the feedback sign is wrong")
     for k in range(1, len(gains)):
-        (low_f, low_g), (high_f, high_g) = gains[k - 1], gains[k]
+        low_g, high_g = gains[k - 1][1], gains[k][1]
         if abs(low_g) >= 1 > abs(high_g):
             share = math.log(abs(low_g)) / (math.log(abs(low_g)) - math.log(abs(high_g)))
             return 180 + phases[k - 1] + share * (phases[k] - phases[k - 1])
@@ -186,8 +187,8 @@ def edges(times, values, threshold, rising=True):
     return found
 
 
-def windows(times, high, threshold):
-    """(start, stop) of every interval where a logic signal is high."""
+def windows(times, high, threshold, shortest=0.0):
+    """(start, stop) of every interval where a logic signal is high for at least shortest."""
     starts = edges(times, high, threshold, True)
     stops = edges(times, high, threshold, False)
     if high[0] >= threshold:
@@ -195,7 +196,9 @@ def windows(times, high, threshold):
     pairs = []
     for start in starts:
         later = [stop for stop in stops if stop > start]
-        pairs.append((start, later[0] if later else times[-1]))
+        stop = later[0] if later else times[-1]
+        if stop - start >= shortest:
+            pairs.append((start, stop))
     return pairs
 
 
@@ -222,7 +225,10 @@ def startup(table, vddd):
     rising = edges(times, clock, threshold, True)
     cycles = sum(1 for edge in rising if releases[0] < edge <= finished[0])
 
-    a_windows, b_windows, busy_windows = (windows(times, signal, threshold) for signal in (phase_a, phase_b, busy))
+    # Two commands that swap on one clock edge cross above the threshold for a
+    # few picoseconds. A phase lasts at least one 1 us cycle, so a window under
+    # half a cycle is such a crossing and is dropped.
+    a_windows, b_windows, busy_windows = (windows(times, signal, threshold, HALF_CYCLE) for signal in (phase_a, phase_b, busy))
     if len(a_windows) != 1 or len(b_windows) != 1 or len(busy_windows) != 1:
         raise DataError(f"expected one pulse, found {len(a_windows)} A, {len(b_windows)} B and {len(busy_windows)} busy windows")
     (a_start, a_stop), (b_start, b_stop), (pulse_start, pulse_stop) = a_windows[0], b_windows[0], busy_windows[0]
@@ -239,7 +245,7 @@ def startup(table, vddd):
     current_b = -settled_mean(b_start, b_stop)
     errors = [(current / FULL_SCALE - 1) * 100 for current in (current_a, current_b)]
 
-    running, charge, peak = 0.0, [], 0.0
+    running, peak = 0.0, 0.0
     for k in range(1, len(times)):
         if times[k] > pulse_start:
             break

@@ -98,15 +98,18 @@ fix and the covering test.
      - medium
      - The transient sets its print and maximum steps, lasts 190 us and
        reports its CPU time.
-     - cpu_s in every startup run. CI wall time in the README.
+     - cpu_s in every startup run. CI wall time in the README. The runs
+       took 755 to 1157 s of CPU each in CI, over the plan's 5 minutes,
+       because the deck needs reltol 1e-4 through the supply ramp.
    * - 10
      - The bridge rules forbade both a high-side overlap and a gap, and the
        hand-over from A to B needs one of them.
      - low
      - Each phase begins with a low-side make-before-break change and ends
        with a high-side hand-over of at most 10 ns overlap, through park2.
-     - Row net_charge. Controller testbench check of the state order. Bridge
-       unit bench for the overlap.
+     - Row net_charge. Controller testbench check of the state order. The
+       bridge unit bench hbridge_timing measures 2.3 to 4.3 ns of overlap
+       over the corners (run by hand, not in CI).
    * - 11
      - In the off state the sink was disabled and nothing pulled the sink
        node down, so N1 and N2 were cut off and the electrode floated instead
@@ -115,8 +118,10 @@ fix and the covering test.
      - A discharge device from the sink node to vss is on only in the off
        state (controller output dis), with a hardware interlock against the
        high-side switches.
-     - Own row off_short (startup bench, electrode voltage in idle).
-       Controller testbench check that dis is on only in off.
+     - Own row off_short (offstate bench, four corners: discharge current
+       of 0.2 V left on the electrode with its common mode held near vdd).
+       Planted fault discharge_gate_parity. Controller testbench check that
+       dis is on only in off.
    * - 12
      - Binding figures 1 and 3 ask for extracted transistors, but no
        configuration of kind analog was planned for the drawn core.

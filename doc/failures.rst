@@ -116,7 +116,16 @@ resolve together on the vddd ramp: the tt runs and the fast run at
 ibias_scale 1.1 stopped there at the default reltol, with or without
 rshunt. The deck now runs Gear at reltol 1e-4, at about twice the CPU time.
 
-2.5 Bridge unit bench measurements
+2.5 Crossing commands read as a phase
+-------------------------------------
+
+When p1 rises as n2 falls on one clock edge, both sit above half of vddd for
+a few picoseconds, and the startup measurement counted that sliver as a
+phase A window. Half of the CI runs at the slow and fast corners then gave no
+figures. A window shorter than half a clock cycle is now dropped, since a
+phase lasts at least one cycle.
+
+2.6 Bridge unit bench measurements
 ----------------------------------
 
 The bridge's Ron bench first forced 1 mA with ideal current sources and
@@ -127,14 +136,14 @@ gave a negative make-before-break and a false shoot-through. Fixed replica
 current thresholds, Gear integration and a replica twin with no drain
 voltage, whose current is subtracted, corrected both.
 
-2.6 vlnggen output name and status
+2.7 vlnggen output name and status
 ----------------------------------
 
 vlnggen names its library after the first argument that ends in .v, so with
 .sv sources it writes a hidden ".so", and it exits with status 0 when
 Verilator fails. The Makefile renames the library and tests that it exists.
 
-2.7 Controller testbench gaps found by breaking the RTL
+2.8 Controller testbench gaps found by breaking the RTL
 -------------------------------------------------------
 
 Deliberately broken copies of the controller showed four gaps in the first

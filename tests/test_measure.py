@@ -155,6 +155,28 @@ def test_startup_balanced_pulse():
     assert figures["powerup_charge_pc"] == pytest.approx(0, abs=1e-6)
 
 
+def test_startup_ignores_crossing_commands():
+    # p1 rises as n2 falls at the start of park1, and both sit above the
+    # threshold for 20 ns: that is no phase A
+    table = startup_table()
+    park1 = 70e-6 - 5e-6
+    for k, t in enumerate(table["time"]):
+        if park1 - 0.05e-6 <= t < park1 + 0.05e-6:
+            table["sig_p1"][k] = 1.2
+            table["sig_n2"][k] = 1.2
+    figures = measure.startup(table, 1.2)
+    assert figures["fs_error_pct"] == pytest.approx(0, abs=0.01)
+    assert measure.windows(table["time"], [min(a, b) for a, b in zip(table["sig_p1"], table["sig_n2"])], 0.6) != []
+
+
+def test_windows_keep_long_and_drop_short():
+    times = [k * 1e-7 for k in range(100)]
+    signal = [1.0 if 10 <= k < 12 or 30 <= k < 60 else 0.0 for k in range(100)]
+    assert len(measure.windows(times, signal, 0.5)) == 2
+    kept = measure.windows(times, signal, 0.5, 0.5e-6)
+    assert len(kept) == 1 and kept[0][0] == pytest.approx(2.95e-6)
+
+
 def test_startup_worse_phase_in_both_orders():
     low_a = measure.startup(startup_table(phase_a=0.99 * 1.008e-3), 1.2)
     low_b = measure.startup(startup_table(phase_b=0.99 * 1.008e-3), 1.2)

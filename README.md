@@ -44,7 +44,37 @@ subcircuit under spice/, and spice/lewstim_afe.spice joins them.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/lewstim.toml` in CI on schematic
+transistors (kit models, estimated wire loads, no layout yet), over the
+corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V,
+0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30 fixed-seed
+samples at tt. The table gives the worst value over the runs of each row.
+
+| Row | Bench | Runs | Limit | Worst | Status |
+|---|---|---|---|---|---|
+| fs_calibrated, calibrated full-scale error | startup | 4 corners x ibias_scale 0.9, 1.0, 1.1 | within 2 % | +0.43 % (fast, 1.0); range -0.24 to +0.43 % | met, schematic (stretch 1 % met too) |
+| function_typical | startup | tt, ibias_scale 1.0 | within 2 % | +0.30 % | met, schematic |
+| fs_untrimmed, error at trim code 16 | trim | 4 corners x 3 bias points | within 20 % | +11.30 % (fast, 1.1) | met, schematic |
+| net_charge | startup | 12 runs | 250 pC | 1.18 pC (tt) | met, schematic |
+| cal_cycles | startup | 12 runs | 60 | 45 | met, schematic (controller in d_cosim) |
+| idle_current | startup | tt | 200 uA | 62.1 uA | met, schematic |
+| powerup_charge | startup | 12 runs | 250 pC | 2.86 pC (slow) | met, schematic |
+| dnl | dnl | 30 samples | 0.5 LSB | 0.086 LSB | met, schematic (stretch 0.25 LSB met too) |
+| unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.43 % | met, schematic |
+| trim_span_down, trim_span_up | trim | 12 runs | 20 % | 24.18 %, 22.65 % | met, schematic |
+| trim_steps | trim | 30 samples | 0.5 step | 0.144 step | met, schematic |
+| compliance, 2 kOhm against 100 Ohm at 3.0 V | compliance | 4 corners | 1 % | 0.0001 % | met, schematic |
+| sink_stability, phase margin | stability | 4 corners, codes 1 and 63, 100 Ohm and 2 kOhm | 50 deg | 86.1 deg (fast) | met, schematic |
+| off_short, off-state discharge (own row) | offstate | 4 corners | 90 % | 95.5 % (slow) | met, schematic |
+| ctrl_reset, unknown outputs after reset | ctrl_reset (Icarus) | once | 0 | 0 | met |
+| model_agreement | model | | 1 % | | pending: no model yet |
+| ctrl_bench | | | 0 | | pending: the testbench has no real-number model around it yet |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | pending: no flow script yet |
+
+Binding figures 1 and 3 of the specification ask for extracted transistors.
+No layout is drawn yet, so those rows are met on the schematic only and the
+layout stands in signoff/pending. The startup bench prints its CPU time
+(cpu_s), 755 to 1157 s per run with 8 runs sharing the cores. A whole CI run took 2115 s (35 minutes) of wall time on 8 cores, over the 30-minute aim, mostly in the 12 startup runs.
 
 ## 3. Use
 

@@ -74,7 +74,7 @@ samples at tt. The table gives the worst value over the runs of each row.
 Binding figures 1 and 3 of the specification ask for extracted transistors.
 No layout is drawn yet, so those rows are met on the schematic only and the
 layout stands in signoff/pending. The startup bench prints its CPU time
-(cpu_s), 755 to 1157 s per run with 8 runs sharing the cores. A whole CI run took 2115 s (35 minutes) of wall time on 8 cores, over the 30-minute aim, mostly in the 12 startup runs.
+(cpu_s), 755 to 1157 s per run with 8 runs sharing the cores. A whole CI run took 1973 s (33 minutes) of wall time on 8 cores, over the 30-minute aim, mostly in the 12 startup runs.
 
 ## 3. Use
 

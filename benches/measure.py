@@ -160,6 +160,16 @@ def phase_margin(gains):
     raise DataError("the loop gain never falls through 0 dB")
 
 
+def stability(paths):
+    """Phase margin of each probe file, named after it, and the worst of them."""
+    figures = {}
+    for path in paths:
+        case = os.path.basename(path).rsplit(".", 1)[0]
+        figures[f"pm_{case}"] = phase_margin(loop_gain(read_table(path)))
+    figures["phase_margin_deg"] = min(figures.values())
+    return figures
+
+
 # ---------------------------------------------------------------- start-up transient
 
 def integrate(times, values, start, stop):
@@ -291,17 +301,10 @@ def main(arguments):
         return 2
     kind, path = arguments[0], arguments[1]
     try:
+        table = {} if kind == "stability" else read_table(path)
         if kind == "stability":
-            figures = {}
-            for name in arguments[1:]:
-                case = os.path.basename(name).rsplit(".", 1)[0]
-                figures[f"pm_{case}"] = phase_margin(loop_gain(read_table(name)))
-            figures["phase_margin_deg"] = min(figures.values())
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
-        table = read_table(path)
-        if kind == "dnl":
+            figures = stability(arguments[1:])
+        elif kind == "dnl":
             figures = dnl(column(table, "iout", CODES))
         elif kind == "trim":
             figures = trim(column(table, "iout", TRIM_CODES))

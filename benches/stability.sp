@@ -10,7 +10,6 @@ Iprb   0     out   dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-let case = 0
 foreach code 1 63
   foreach load 100 2000
     alter vcode dc = $code

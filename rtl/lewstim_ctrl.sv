@@ -7,7 +7,7 @@ module lewstim_ctrl #(
     parameter int HOLD_CYCLES      = 3,
     parameter int INTEGRATE_CYCLES = 1,
     parameter int STROBE_CYCLES    = 1,
-    parameter int LEAD_CYCLES      = 5,
+    parameter int ENTRY_CYCLES     = 5,
     parameter int SWAP_CYCLES      = 1,
     parameter int TAIL_CYCLES      = 2
 ) (
@@ -44,7 +44,7 @@ module lewstim_ctrl #(
     SAR_INTEGRATE,
     SAR_STROBE,
     SAR_DECIDE,
-    LEAD,
+    ENTRY,
     PHASE_A,
     SWAP,
     PHASE_B,
@@ -108,8 +108,8 @@ module lewstim_ctrl #(
           state_next = CAL_SETTLE;
           count_next = 8'(SETTLE_CYCLES - 1);
         end else if (accept) begin
-          state_next = LEAD;
-          count_next = 8'(LEAD_CYCLES - 1);
+          state_next = ENTRY;
+          count_next = 8'(ENTRY_CYCLES - 1);
           amp_next   = amp;
           width_next = width;
         end
@@ -154,7 +154,7 @@ module lewstim_ctrl #(
         end
 
       // pulse
-      LEAD:
+      ENTRY:
         if (expired) begin
           state_next = PHASE_A;
           count_next = width_held - 8'd1;
@@ -194,7 +194,7 @@ module lewstim_ctrl #(
   wire calibrating = (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
                      (state_next == SAR_INTEGRATE) | (state_next == SAR_STROBE) |
                      (state_next == SAR_DECIDE);
-  wire pulsing     = (state_next == LEAD) | (state_next == PHASE_A) | (state_next == SWAP) |
+  wire pulsing     = (state_next == ENTRY) | (state_next == PHASE_A) | (state_next == SWAP) |
                      (state_next == PHASE_B) | (state_next == TAIL);
 
   always_ff @(posedge clk or negedge rst_sync_n)

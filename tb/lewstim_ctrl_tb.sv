@@ -273,7 +273,7 @@ module lewstim_ctrl_tb;
         $display("        %-7s %0d", name(state_run[i]), length_run[i]);
       return;
     end
-    if (length_run[0] != 5) fail($sformatf("park1 lead %0d cycles", length_run[0]));
+    if (length_run[0] != 5) fail($sformatf("park1 entry %0d cycles", length_run[0]));
     if (length_run[1] != cycles) fail($sformatf("phase A %0d cycles, width %0d", length_run[1], cycles));
     if (length_run[2] != 1) fail($sformatf("park2 %0d cycles", length_run[2]));
     if (length_run[3] != cycles) fail($sformatf("phase B %0d cycles, width %0d", length_run[3], cycles));

@@ -4,7 +4,7 @@
 
 module lewstim_ctrl #(
     parameter int SETTLE_CYCLES    = 12,
-    parameter int HOLD_CYCLES      = 3,
+    parameter int HOLD_CYCLES      = 2,
     parameter int INTEGRATE_CYCLES = 1,
     parameter int STROBE_CYCLES    = 1,
     parameter int ENTRY_CYCLES     = 5,
@@ -43,7 +43,6 @@ module lewstim_ctrl #(
     SAR_HOLD,
     SAR_INTEGRATE,
     SAR_STROBE,
-    SAR_DECIDE,
     ENTRY,
     PHASE_A,
     SWAP,
@@ -135,22 +134,19 @@ module lewstim_ctrl #(
         end
 
       // The comparator holds its decision once strobed, so one sample is enough.
+      // A rejected bit is cleared on the same edge that sets the next trial
+      // bit, so the trim DAC only visits codes on the search path.
       SAR_STROBE:
         if (expired) begin
-          state_next = SAR_DECIDE;
-          count_next = 8'd0;
-          trim_next  = cmp ? trim : trim & ~trial;
-        end
-
-      SAR_DECIDE:
-        if (trial == 5'b00001) begin
-          state_next = OFF;
-          done_next  = 1'b1;
-        end else begin
-          state_next = SAR_HOLD;
-          count_next = 8'(HOLD_CYCLES - 1);
-          trial_next = trial >> 1;
-          trim_next  = trim | (trial >> 1);
+          trim_next = (cmp ? trim : trim & ~trial) | (trial >> 1);
+          if (trial == 5'b00001) begin
+            state_next = OFF;
+            done_next  = 1'b1;
+          end else begin
+            state_next = SAR_HOLD;
+            count_next = 8'(HOLD_CYCLES - 1);
+            trial_next = trial >> 1;
+          end
         end
 
       // pulse
@@ -192,8 +188,7 @@ module lewstim_ctrl #(
   // Outputs are decoded from the next state and registered with it, so the
   // level shifters never see a decoding glitch.
   wire calibrating = (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
-                     (state_next == SAR_INTEGRATE) | (state_next == SAR_STROBE) |
-                     (state_next == SAR_DECIDE);
+                     (state_next == SAR_INTEGRATE) | (state_next == SAR_STROBE);
   wire pulsing     = (state_next == ENTRY) | (state_next == PHASE_A) | (state_next == SWAP) |
                      (state_next == PHASE_B) | (state_next == TAIL);
 
@@ -223,8 +218,7 @@ module lewstim_ctrl #(
       half       <= done_next;
       cal_done   <= done_next;
       cal_active <= calibrating;
-      cmp_rst    <= (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
-                    (state_next == SAR_DECIDE);
+      cmp_rst    <= (state_next == CAL_SETTLE) | (state_next == SAR_HOLD);
       cmp_clk    <= (state_next == SAR_STROBE);
       code       <= calibrating ? FULL_SCALE : pulsing ? amp_next : 6'd0;
       busy       <= pulsing;

@@ -13,7 +13,8 @@ module lewstim_ctrl_tb;
   localparam real TCLK      = 1000.0;  // ns, 1 MHz
   localparam real IREF      = 63.0;    // uA, bench reference
   localparam real CMP_DELAY = 200.0;   // ns, strobe to latched decision through the shifters
-  localparam int  CAL_LIMIT = 52;      // cycles, reset release to cal_done
+  localparam int  CAL_LIMIT = 40;      // cycles, reset release to cal_done
+  localparam int  HOLD      = 2;       // cycles, trim change to release of the comparison node
   localparam int  QUIET     = 20;      // cycles watched after an ignored request
   localparam int  TIMEOUT   = 600;     // cycles, longest pulse is 519
 
@@ -121,9 +122,34 @@ module lewstim_ctrl_tb;
   always @(negedge cmp_rst) begin
     t_release = $realtime;
     #0.001;
-    if (armed && cal_active && $realtime - t_trim < 3.0 * TCLK - 1.0)
-      fail("comparison node released less than three cycles after a trim change");
+    if (armed && cal_active && $realtime - t_trim < HOLD * TCLK - 1.0)
+      fail($sformatf("comparison node released less than %0d cycles after a trim change", HOLD));
   end
+
+  // ------------------------------------------------------------------------------
+  // Search path
+  // ------------------------------------------------------------------------------
+
+  // Every trim change keeps or clears the trial bit and sets the next one in
+  // the same step, so the trim DAC never visits a code off the search path.
+  // Reset assertion changes trim while rst_n is already low.
+  logic [4:0] path_trim  = 5'd16;
+  logic [4:0] path_trial = 5'b10000;
+
+  always @(negedge rst_n) begin
+    path_trim  = 5'd16;
+    path_trial = 5'b10000;
+  end
+
+  always @(trim)
+    if (armed && rst_n === 1'b1) begin
+      if (trim !== (path_trim | (path_trial >> 1)) &&
+          trim !== ((path_trim & ~path_trial) | (path_trial >> 1)))
+        fail($sformatf("trim %0d off the search path after %0d with trial bit %b",
+                       trim, path_trim, path_trial));
+      path_trim  = trim;
+      path_trial = path_trial >> 1;
+    end
 
   // The latch holds its last decision and is unresolved for CMP_DELAY after
   // the strobe, so an early sample shows up as an unknown trim bit.

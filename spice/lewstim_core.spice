@@ -277,8 +277,4 @@ XMq3   q3   vg   vss  vss  sg13_hv_nmos w=17.72u l=5u  ng=2
 XSq3   xr   rep_en q3 vss  sg13_hv_nmos w=2u    l=0.45u
 XMqc   rep  cg   xr   vss  sg13_hv_nmos w=15u   l=0.45u ng=2   $ XMc / 16
 
-* ---------------------------------------------------------------- wire loads
-XCvg   vg   vss  cparasitic c=0.5p                             $ gate line across the array
-XCx    x    vss  cparasitic c=0.2p
-XCsink sink vss  cparasitic c=0.1p
 .ends lewstim_core

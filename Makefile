@@ -7,6 +7,10 @@ COSIM_DIR  := $(BUILD)/cosim
 TB_DIR     := $(BUILD)/tb
 LINT_DIR   := $(BUILD)/lint
 
+GDS_DIR    := $(BUILD)/gds
+DRAWN      := lewstim_core lewstim_ota
+PYTHON_EXE ?= python3
+
 CTRL_RTL   := rtl/lewstim_ctrl.sv
 COSIM_RTL  := rtl/lewstim_ctrl_cosim.sv
 COSIM_LIB  := $(COSIM_DIR)/lewstim_ctrl_cosim.so
@@ -14,7 +18,7 @@ COSIM_LIB  := $(COSIM_DIR)/lewstim_ctrl_cosim.so
 IVERILOG   := iverilog -g2012 -Wall -Wno-timescale
 VVP        := vvp -n
 
-.PHONY: all startup test pytest cosim ctrl-test ctrl-reset lint signoff clean
+.PHONY: all startup test pytest cosim ctrl-test ctrl-reset lint layout signoff clean
 
 PYTHON     ?= python3
 CONFIG     := signoff/lewstim.toml
@@ -33,8 +37,18 @@ test: pytest ctrl-test lint cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
+
+$(GDS_DIR)/%.gds: layout/%.py
+	@mkdir -p $(GDS_DIR)
+	$(PYTHON_EXE) $< $@
 
 # ------------------------------------------------------------------------------
 # d_cosim library
@@ -100,4 +114,31 @@ lint:
 
 # Only this file's products are removed, since build/ also holds run folders.
 clean:
-	rm -rf $(COSIM_DIR) $(TB_DIR) $(LINT_DIR)
+	rm -rf $(COSIM_DIR) $(TB_DIR) $(LINT_DIR) $(GDS_DIR)
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench once at every crossing corner, one run at a
+# time, trim at the nominal bias only and without mismatch samples. The
+# recorded table is on the schematics; an empty CROSS_NETLIST takes the drawn
+# layouts where there are any. A run that fails still leaves its log,
+# and the table shows it.
+CROSS_CONFIG  := crossings/lewstim_crossings.toml
+CROSS_DIR     := $(BUILD)/crossings
+CROSSINGS     := ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSS_BENCHES := trim compliance stability hbridge_timing offstate levelup_power comparator_decide
+CROSS_NETLIST := --schematic
+
+.PHONY: crossings
+
+crossings:
+	@mkdir -p $(CROSS_DIR)
+	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    at=; [ $$bench = trim ] && at="--at ibias_scale=1.0"; \
+	    signoff sim $(CROSS_CONFIG) $$bench --corner $$corner $$at $(CROSS_NETLIST) --samples 0 -j 1 --out $(CROSS_DIR)/$$bench.$$corner \
+	        > $(CROSS_DIR)/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner stopped"; \
+	done; done
+	$(PYTHON) crossings/table.py $(CROSS_DIR) $(CROSS_DIR)/table.md; status=$$?; cat $(CROSS_DIR)/table.md; exit $$status

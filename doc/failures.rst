@@ -152,3 +152,41 @@ a level-triggered request went unnoticed because amp was 0 in the early
 request cases, the settling check accepted a hold of two cycles, and clock
 edges while rst_n was unknown masked a missing reset on busy. Each case was
 corrected in the testbench, and each broken copy is now caught.
+
+3. Block benches and crossings
+==============================
+
+3.1 Level shifter output into a light load at power-up
+------------------------------------------------------
+
+With its output loaded by a bridge command input (a 1/2 um inverter and
+20 fF of wire) instead of 0.3 pF, lewstim_levelup lets its output rise while
+vdd ramps and the latch has not resolved. The first latch node x lags vdd,
+so the output PMOS conducts before the output NMOS can, and the light load
+follows it. The levelup_power bench (schematic) measured 0.31 V at
+slow_cold with both supplies ramping together (vdd 1.12 V, vddd 0.40 V) and
+0.26 V with vddd at 0 V, against 0.3 V. The heavy load stays below 0.12 V.
+The cell is not changed yet. A PMOS capacitor of 1/1 um from vdd to x makes
+x follow the ramp. In hand runs of the same deck with a modified copy of the
+cell it held the light load to 0.13 V at slow_cold and 0.11 V at fast, and a
+hand run of the levelup_unit deck at tt gave 0.7 ns more falling delay into
+0.3 pF.
+
+3.2 Comparator bench stopping at the strobe
+-------------------------------------------
+
+One bisection run of comparator_decide stopped with "timestep too small" at
+the input node, 1.8 ns into the strobe, at fast and at ff_cold_wcs. At
+ff_cold_wcs it stopped with or without the inverter load on the level-down
+shifter, and a 5 ns step limit did not help there. At reltol 1e-3
+the same run decided the wrong way. The deck now sets vntol to 0.1 uV and
+abstol to 0.1 pA beside reltol 1e-4, since the decisions turn on 1 nA
+integrated over 1 us.
+
+3.3 Search state shadowed by node names
+---------------------------------------
+
+The first calsearch deck kept its trim code in a vector named code, which
+is also a node of static_sink.inc. After each operating point the node's
+voltage hid the vector and indexing it failed. The search vectors now carry
+a sar_ prefix.

@@ -276,27 +276,203 @@ def startup(table, vddd):
     }
 
 
-def analysis_seconds(path):
-    """CPU time of the analyses, from the line that ngspice's 'rusage time' prints."""
+def log_value(path, label):
+    """Last number that ngspice printed as 'label = value' in a log."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise DataError(f"cannot read {path}: {error}") from None
-    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    found = re.findall(rf"^{re.escape(label)} = (\S+)", text, re.M)
     if not found:
-        raise DataError(f"{path}: no analysis time")
+        raise DataError(f"{path}: no line '{label}'")
     try:
         return float(found[-1])
     except ValueError:
-        raise DataError(f"{path}: analysis time {found[-1]} is not a number") from None
+        raise DataError(f"{path}: {label} {found[-1]} is not a number") from None
+
+
+def analysis_seconds(path):
+    """CPU time of the analyses, from the line that ngspice's 'rusage' prints."""
+    return log_value(path, "Total analysis time (seconds)")
+
+
+# ---------------------------------------------------------------- bridge hand-over
+
+BRIDGE_N_ON_UA = 10.0
+BRIDGE_P_ON_UA = 1.0
+HANDOVER_WINDOW = 50e-9
+
+
+def handovers(times, rising, falling, threshold, window=HANDOVER_WINDOW):
+    """Crossings of each hand-over, as (turn-on instants, turn-off instants).
+
+    A switch that rings near the threshold crosses it more than once, so the
+    turn-offs of one signal within window of each other form one group, and
+    the turn-ons of the other within window of that group belong to it.
+    """
+    ons = edges(times, rising, threshold, True)
+    offs = edges(times, falling, threshold, False)
+    groups = []
+    for off in offs:
+        if groups and off - groups[-1][-1] <= window:
+            groups[-1].append(off)
+        else:
+            groups.append([off])
+    pairs = []
+    for group in groups:
+        near = [on for on in ons if group[0] - window <= on <= group[-1] + window]
+        if near:
+            pairs.append((near, group))
+    return pairs
+
+
+def hbridge_timing(table):
+    """Low-side make-before-break, high-side overlap and D/P common conduction of the bridge."""
+    times = column(table, "time")
+    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
+        raise DataError("time column is short or not increasing")
+    p1, p2, n1, n2, d = (column(table, "cond_" + name, len(times)) for name in ("p1", "p2", "n1", "n2", "d"))
+
+    # Each change of the low side must bring the new switch to 500 Ohm before
+    # the old one rises above 500 Ohm, in both directions. The last turn-on
+    # and the first turn-off of a group count.
+    makes = []
+    for new, old, label in ((n2, n1, "N1 to N2"), (n1, n2, "N2 to N1")):
+        pairs = handovers(times, new, old, BRIDGE_N_ON_UA)
+        if not pairs:
+            raise DataError(f"no low-side hand-over {label}")
+        makes += [min(offs) - max(ons) for ons, offs in pairs]
+
+    # The high side overlaps from the first conduction of the new switch to
+    # the last of the old one.
+    overlaps = []
+    for new, old, label in ((p2, p1, "P1 to P2"), (p1, p2, "P2 to P1")):
+        pairs = handovers(times, new, old, BRIDGE_P_ON_UA)
+        if not pairs:
+            raise DataError(f"no high-side hand-over {label}")
+        overlaps += [max(offs) - min(ons) for ons, offs in pairs]
+
+    common = max(max(min(p, q) for p, q in zip(side, d)) for side in (p1, p2))
+    return {
+        "lowside_mbb_ns": min(makes) * 1e9,
+        "highside_overlap_ns": max(overlaps) * 1e9,
+        "interlock_common_ua": common,
+    }
+
+
+# ---------------------------------------------------------------- level shifter power-up
+
+LEVELUP_CASES = 4
+LEVELUP_LOADS = ("h", "l")
+
+
+def levelup_power(table, cases=LEVELUP_CASES):
+    """Highest level shifter output before the input first rises, with the supplies ramping."""
+    times = column(table, "time")
+    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
+        raise DataError("time column is short or not increasing")
+    drive = column(table, "a", len(times))
+    rises = edges(times, drive, max(drive) / 2, True)
+    falls = edges(times, drive, max(drive) / 2, False)
+    if max(drive) <= 0 or not rises or not falls or falls[0] <= rises[0]:
+        raise DataError("the input never pulses")
+    start, stop = rises[0], falls[0]
+
+    figures, absent = {}, False
+    for case in range(1, cases + 1):
+        vdd = column(table, f"vdd{case}", len(times))
+        vddd = column(table, f"vddd{case}", len(times))
+        if vdd[-1] <= 0 or vddd[-1] <= 0:
+            raise DataError(f"case {case}: a supply never comes up")
+        if any(v > 0.9 * vdd[-1] and w < 0.1 * vddd[-1] for t, v, w in zip(times, vdd, vddd) if t < start):
+            absent = True
+        if any(v < 0.9 * vdd[-1] or w < 0.9 * vddd[-1] for t, v, w in zip(times, vdd, vddd) if t >= start):
+            raise DataError(f"case {case}: the supplies are not up when the input rises")
+        highest = 0.0
+        for load in LEVELUP_LOADS:
+            output = column(table, f"y{load}{case}", len(times))
+            highest = max([highest] + [y for t, y in zip(times, output) if t < start])
+            # A shifter stuck low would pass the power-up check, so it must
+            # also follow the input once both supplies are up.
+            if max(y for t, y in zip(times, output) if start <= t < stop) < 0.9 * vdd[-1]:
+                raise DataError(f"case {case}, load {load}: output does not rise with the input")
+            if output[-1] > 0.1 * vdd[-1]:
+                raise DataError(f"case {case}, load {load}: output does not fall with the input")
+        figures[f"y_off_case{case}_v"] = highest
+    if not absent:
+        raise DataError("no case has vdd up while vddd is absent")
+    figures["y_off_max_v"] = max(figures.values())
+    return figures
+
+
+# ---------------------------------------------------------------- comparator offset
+
+LARGE_EXCESS_NA = 1000.0
+OFFSET_RESOLUTION_NA = 5.0
+
+
+def comparator_offset(prior, excess, decision):
+    """Replica current over the reference, in nA, at which the decision flips.
+
+    A high decision means that the replica current is below the reference
+    plus this offset. Each row is one decision with the decision before it
+    (1 high, -1 low, 0 none). The offset is found after a high and after a
+    low decision, and the larger in magnitude is the figure, sign kept.
+    """
+    if not prior or not len(prior) == len(excess) == len(decision):
+        raise DataError("decision columns are empty or of unequal length")
+    if any(value not in (-1, 0, 1) for value in prior) or any(value not in (0, 1) for value in decision):
+        raise DataError("prior or decision is not a logic value")
+    for amount, high in zip(excess, decision):
+        if abs(amount) >= LARGE_EXCESS_NA and bool(high) != (amount < 0):
+            raise DataError(f"wrong decision at {amount:g} nA")
+
+    figures = {}
+    for sign, name in ((1, "after_high"), (-1, "after_low")):
+        rows = [(amount, high) for before, amount, high in zip(prior, excess, decision) if before == sign]
+        highs = [amount for amount, high in rows if high]
+        lows = [amount for amount, high in rows if not high]
+        if not highs or not lows:
+            raise DataError(f"no flip of the decision {name}")
+        if max(highs) >= min(lows):
+            raise DataError(f"decisions {name} do not follow the current")
+        if min(lows) - max(highs) > OFFSET_RESOLUTION_NA:
+            raise DataError(f"flip point {name} bracketed to {min(lows) - max(highs):g} nA only")
+        figures[f"offset_{name}_na"] = (max(highs) + min(lows)) / 2
+    figures["decision_offset_na"] = worst(list(figures.values()))
+    return figures
+
+
+TABLE_KINDS = ("hbridge_timing", "levelup_power", "comparator")
+
+
+def table_figures(kind, path):
+    """Figures of the block benches, printed as main() prints them."""
+    try:
+        table = read_table(path)
+        if kind == "hbridge_timing":
+            figures = hbridge_timing(table)
+        elif kind == "levelup_power":
+            figures = levelup_power(table)
+        else:
+            figures = comparator_offset(*(column(table, name) for name in ("prior_decision", "excess_na", "decided_high")))
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 # ---------------------------------------------------------------- command line
 
 def main(arguments):
+    if len(arguments) == 2 and arguments[0] in TABLE_KINDS:
+        return table_figures(*arguments)
     if len(arguments) < 2 or arguments[0] not in ("dnl", "trim", "compliance", "offstate", "stability", "startup"):
-        print("usage: measure.py dnl|trim|compliance|offstate|startup FILE [VDDD [LOG]]", file=sys.stderr)
+        print("usage: measure.py dnl|trim|compliance|offstate FILE", file=sys.stderr)
+        print("       measure.py startup FILE VDDD [LOG]", file=sys.stderr)
         print("       measure.py stability FILE...", file=sys.stderr)
         return 2
     kind, path = arguments[0], arguments[1]
@@ -319,6 +495,7 @@ def main(arguments):
             figures = startup(table, float(arguments[2]))
             if len(arguments) > 3:
                 figures["cpu_s"] = analysis_seconds(arguments[3])
+                figures["timepoints"] = log_value(arguments[3], "Accepted timepoints")
     except (DataError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

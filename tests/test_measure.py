@@ -249,6 +249,19 @@ def test_analysis_time_from_log(tmp_path):
     assert measure.analysis_seconds(str(log)) == pytest.approx(123.5)
 
 
+def test_timepoints_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient timepoints = 9000\nAccepted timepoints = 7512\nRejected timepoints = 1488\n")
+    assert measure.log_value(str(log), "Accepted timepoints") == 7512
+
+
+def test_log_value_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Accepted timepoints = many\n")
+    with pytest.raises(measure.DataError):
+        measure.log_value(str(log), "Accepted timepoints")
+
+
 def test_analysis_time_missing_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("No. of Data Rows : 12\n")
@@ -318,3 +331,239 @@ def test_stability_command_picks_the_worst_case(tmp_path, capsys):
         narrow = float(printed.split("pm_loop_narrow = ")[1].split()[0])
         worst = float(printed.split("phase_margin_deg = ")[1].split()[0])
         assert narrow > wide and worst == pytest.approx(wide)
+
+
+# ---------------------------------------------------------------- block bench tables
+
+def piecewise(times, points):
+    """Linear interpolation through (time, value) points, flat outside them."""
+    values = []
+    for t in times:
+        if t <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        value = points[-1][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                value = v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+                break
+        values.append(value)
+    return values
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{table[n][k]:.10e}" for n in names) for k in range(len(table[names[0]]))]
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+def switch(times, on_at=(), off_at=(), start=0.0, level=100.0, edge=2e-9):
+    """A conduction trace in uA: ramps of one edge from 0 to level at each on_at and back at each off_at."""
+    points = [(0.0, start)]
+    for t, rising in sorted([(t, True) for t in on_at] + [(t, False) for t in off_at]):
+        points += [(t, 0.0 if rising else level), (t + edge, level if rising else 0.0)]
+    return piecewise(times, points)
+
+
+NS = 1e-9
+
+
+def bridge_table(low_lag=(2, 3), high_lag=(4, 6)):
+    """The bench's sequence: park1 at 100 ns, A at 300, park2 at 500, B at 700, park1 at 900, off at 1100.
+
+    A 2 ns edge from 0 to 100 uA crosses 10 uA 0.2 ns after it starts and
+    1 uA 0.02 ns after it starts; falling, 1.8 ns and 1.98 ns after.
+    """
+    times = [k * 0.1 * NS for k in range(13000)]
+    return {
+        "time": times,
+        "cond_n1": switch(times, on_at=[700 * NS], off_at=[(300 + low_lag[0]) * NS], start=100),
+        "cond_n2": switch(times, on_at=[300 * NS, 1100 * NS], off_at=[100 * NS, (700 + low_lag[1]) * NS], start=100),
+        "cond_p1": switch(times, on_at=[110 * NS, 900 * NS], off_at=[(500 + high_lag[0]) * NS, 1100 * NS]),
+        "cond_p2": switch(times, on_at=[500 * NS], off_at=[(900 + high_lag[1]) * NS]),
+        "cond_d": switch(times, on_at=[1105 * NS], off_at=[100 * NS], start=100),
+    }
+
+
+def test_bridge_known_timing():
+    figures = measure.hbridge_timing(bridge_table())
+    # N2 reaches 10 uA at 300.2 ns, N1 leaves it at 302 + 1.8 ns
+    assert figures["lowside_mbb_ns"] == pytest.approx(3.6, abs=0.01)
+    # P1 reaches 1 uA at 900.02 ns, P2 leaves it at 906 + 1.98 ns
+    assert figures["highside_overlap_ns"] == pytest.approx(7.96, abs=0.01)
+    assert figures["interlock_common_ua"] == pytest.approx(0, abs=1e-9)
+
+
+def test_bridge_picks_the_worse_direction_in_both_orders():
+    for low, high in (((2, 3), (4, 6)), ((3, 2), (6, 4))):
+        figures = measure.hbridge_timing(bridge_table(low, high))
+        assert figures["lowside_mbb_ns"] == pytest.approx(3.6, abs=0.01)
+        assert figures["highside_overlap_ns"] == pytest.approx(7.96, abs=0.01)
+
+
+def test_bridge_break_before_make_is_negative():
+    # N1 leaves 500 Ohm 1 ns before N2 starts to turn on
+    figures = measure.hbridge_timing(bridge_table(low_lag=(-3, 3)))
+    assert figures["lowside_mbb_ns"] == pytest.approx(-1.4, abs=0.01)
+
+
+def test_bridge_ringing_turn_off_counts_to_its_last_crossing():
+    table = bridge_table()
+    times = table["time"]
+    # P1 drops through 1 uA at 505.98 ns, comes back to 2 uA and drops again at 507.5 ns
+    ring = piecewise(times, [(505.0 * NS, 0), (506.5 * NS, 0), (507.0 * NS, 2.0), (507.5 * NS, 1.0), (508.0 * NS, 0)])
+    table["cond_p1"] = [value + extra for value, extra in zip(table["cond_p1"], ring)]
+    assert measure.hbridge_timing(table)["highside_overlap_ns"] == pytest.approx(7.96, abs=0.01)
+    table["cond_p2"] = switch(times, on_at=[500 * NS], off_at=[(900 + 1) * NS])
+    assert measure.hbridge_timing(table)["highside_overlap_ns"] == pytest.approx(7.48, abs=0.01)
+
+
+def test_bridge_common_conduction_known():
+    table = bridge_table()
+    times = table["time"]
+    table["cond_d"] = [value + extra for value, extra in zip(table["cond_d"], piecewise(times, [(600 * NS, 0), (601 * NS, 30.0), (602 * NS, 0)]))]
+    assert measure.hbridge_timing(table)["interlock_common_ua"] == pytest.approx(30.0)
+
+
+def test_bridge_missing_hand_over_fails():
+    table = bridge_table()
+    table["cond_p2"] = [0.0] * len(table["time"])
+    with pytest.raises(measure.DataError):
+        measure.hbridge_timing(table)
+    table = bridge_table()
+    del table["cond_n1"]
+    with pytest.raises(measure.DataError):
+        measure.hbridge_timing(table)
+
+
+US = 1e-6
+
+
+def levelup_table(glitches=None, stuck=None):
+    """Four supply orders as in the bench; glitches maps (case, load) to a bump in V at 6 us."""
+    times = [k * 0.05 * US for k in range(1121)]
+    vdd, vddd = 3.3, 1.2
+    ramps = {
+        1: ([(1 * US, 0), (21 * US, vdd)], [(25 * US, 0), (45 * US, vddd)]),
+        2: ([(25 * US, 0), (45 * US, vdd)], [(1 * US, 0), (21 * US, vddd)]),
+        3: ([(1 * US, 0), (21 * US, vdd)], [(1 * US, 0), (21 * US, vddd)]),
+        4: ([(1 * US, 0), (2 * US, vdd)], [(25 * US, 0), (26 * US, vddd)]),
+    }
+    table = {"time": times, "a": piecewise(times, [(50 * US, 0), (50.005 * US, vddd), (52 * US, vddd), (52.005 * US, 0)])}
+    follow = piecewise(times, [(50.01 * US, 0), (50.02 * US, vdd), (52.01 * US, vdd), (52.02 * US, 0)])
+    for case, (supply, digital) in ramps.items():
+        table[f"vdd{case}"] = piecewise(times, supply)
+        table[f"vddd{case}"] = piecewise(times, digital)
+        for load in ("h", "l"):
+            height = (glitches or {}).get((case, load), 0.0)
+            bump = piecewise(times, [(5 * US, 0), (6 * US, height), (7 * US, 0)])
+            output = [0.0] * len(times) if stuck == (case, load) else follow
+            table[f"y{load}{case}"] = [y + b for y, b in zip(output, bump)]
+    return table
+
+
+def test_levelup_known_glitch():
+    figures = measure.levelup_power(levelup_table({(3, "l"): 0.2}))
+    assert figures["y_off_max_v"] == pytest.approx(0.2)
+    assert figures["y_off_case3_v"] == pytest.approx(0.2)
+    assert figures["y_off_case1_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_levelup_highest_in_both_orders():
+    for glitches in ({(1, "h"): 0.1, (4, "l"): 0.25}, {(1, "l"): 0.25, (4, "h"): 0.1}):
+        figures = measure.levelup_power(levelup_table(glitches))
+        assert figures["y_off_max_v"] == pytest.approx(0.25)
+
+
+def test_levelup_output_after_the_input_rises_is_not_counted():
+    figures = measure.levelup_power(levelup_table())
+    assert figures["y_off_max_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_levelup_stuck_output_fails():
+    with pytest.raises(measure.DataError):
+        measure.levelup_power(levelup_table(stuck=(2, "l")))
+
+
+def test_levelup_needs_a_case_without_vddd():
+    table = levelup_table()
+    for case in (1, 4):
+        table[f"vddd{case}"] = [1.2] * len(table["time"])
+    with pytest.raises(measure.DataError):
+        measure.levelup_power(table)
+
+
+def comparator_rows(after_high=3.0, after_low=-2.0):
+    """Bisection-like decisions of a comparator that flips at a known excess after each prior decision."""
+    prior, excess, decision = [], [], []
+    for sign, offset in ((1, after_high), (-1, after_low)):
+        for amount in (-150.0, -40.0, -0.5, 0.5, 40.0, 150.0):
+            prior.append(0)
+            excess.append(-2000.0 * sign)
+            decision.append(1 if sign > 0 else 0)
+            prior.append(sign)
+            excess.append(offset + amount)
+            decision.append(1 if amount < 0 else 0)
+    return prior, excess, decision
+
+
+def test_comparator_known_offsets():
+    figures = measure.comparator_offset(*comparator_rows())
+    assert figures["offset_after_high_na"] == pytest.approx(3.0)
+    assert figures["offset_after_low_na"] == pytest.approx(-2.0)
+    assert figures["decision_offset_na"] == pytest.approx(3.0)
+
+
+def test_comparator_worse_offset_in_both_orders_keeps_sign():
+    assert measure.comparator_offset(*comparator_rows(-2.0, 3.0))["decision_offset_na"] == pytest.approx(3.0)
+    assert measure.comparator_offset(*comparator_rows(2.0, -3.0))["decision_offset_na"] == pytest.approx(-3.0)
+    assert measure.comparator_offset(*comparator_rows(-3.0, 2.0))["decision_offset_na"] == pytest.approx(-3.0)
+
+
+def test_comparator_inverted_decision_fails():
+    prior, excess, decision = comparator_rows()
+    flipped = [1 - bit if before else bit for before, bit in zip(prior, decision)]
+    with pytest.raises(measure.DataError):
+        measure.comparator_offset(prior, excess, flipped)
+
+
+def test_comparator_wrong_large_decision_fails():
+    prior, excess, decision = comparator_rows()
+    decision[0] = 1 - decision[0]
+    with pytest.raises(measure.DataError):
+        measure.comparator_offset(prior, excess, decision)
+
+
+def test_comparator_coarse_bracket_or_no_flip_fails():
+    prior, excess, decision = comparator_rows()
+    keep = [k for k, amount in enumerate(excess) if abs(amount - 3.0) != 0.5]
+    with pytest.raises(measure.DataError):
+        measure.comparator_offset(*([column[k] for k in keep] for column in (prior, excess, decision)))
+    with pytest.raises(measure.DataError):
+        measure.comparator_offset(prior, excess, [1 if before != -1 else 0 for before in prior])
+
+
+def test_comparator_unfilled_row_fails():
+    prior, excess, decision = comparator_rows()
+    prior[-1] = -9
+    with pytest.raises(measure.DataError):
+        measure.comparator_offset(prior, excess, decision)
+
+
+def test_block_tables_from_files(tmp_path, capsys):
+    prior, excess, decision = comparator_rows()
+    path = write_table(tmp_path / "comparator.txt", {"row": list(range(len(prior))), "prior_decision": prior, "excess_na": excess, "decided_high": decision})
+    assert measure.main(["comparator", path]) == 0
+    assert "decision_offset_na = 3\n" in capsys.readouterr().out
+    assert measure.main(["hbridge_timing", write_table(tmp_path / "hbridge.txt", bridge_table())]) == 0
+    assert "lowside_mbb_ns = 3.6" in capsys.readouterr().out
+    assert measure.main(["levelup_power", write_table(tmp_path / "levelup.txt", levelup_table({(2, "h"): 0.05}))]) == 0
+    assert "y_off_max_v = 0.05\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("kind", ["hbridge_timing", "levelup_power", "comparator"])
+def test_block_tables_missing_or_garbled_fail(kind):
+    assert measure.main([kind, os.path.join(CASES, "no_such_file.txt")]) == 1
+    for name in ("garbled_text.txt", "garbled_short_row.txt", "garbled_nan.txt", "dnl_ideal.txt"):
+        assert measure.main([kind, os.path.join(CASES, name)]) == 1

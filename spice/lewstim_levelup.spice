@@ -16,6 +16,7 @@ xmnb    xb    ab    vss   vss  sg13_hv_nmos w=2u   l=0.45u  $ matched to xmna
 xmpa    x     xb    vdd   vdd  sg13_hv_pmos w=0.3u l=2u     $ weak, long for the pull-down ratio
 xmpb    xb    x     vdd   vdd  sg13_hv_pmos w=0.3u l=2u     $ matched to xmpa
 xmk     xb    x     vss   vss  sg13_hv_nmos w=0.3u l=0.45u  $ power-up keeper, minimum
+xmcx    vdd   x     vdd   vdd  sg13_hv_pmos w=1u   l=1u     $ capacitor to vdd, x follows a ramp into a light load
 
 * ---------------------------------------------------------------- output buffer
 * y is taken from x through one inverter. x follows vdd through xmpa during a

@@ -8,6 +8,7 @@ TB_DIR     := $(BUILD)/tb
 LINT_DIR   := $(BUILD)/lint
 
 GDS_DIR    := $(BUILD)/gds
+EXTRACTED  := $(BUILD)/extracted
 DRAWN      := lewstim_core lewstim_ota
 PYTHON_EXE ?= python3
 
@@ -18,7 +19,7 @@ COSIM_LIB  := $(COSIM_DIR)/lewstim_ctrl_cosim.so
 IVERILOG   := iverilog -g2012 -Wall -Wno-timescale
 VVP        := vvp -n
 
-.PHONY: all startup test pytest cosim ctrl-test ctrl-reset lint layout signoff clean
+.PHONY: all startup test pytest cosim ctrl-test ctrl-reset lint layout extracted signoff clean
 
 PYTHON     ?= python3
 CONFIG     := signoff/lewstim.toml
@@ -29,7 +30,7 @@ CONFIG     := signoff/lewstim.toml
 
 all: startup
 
-startup: cosim
+startup: cosim extracted
 	signoff sim $(CONFIG) startup --corner tt --at ibias_scale=1.0
 
 test: pytest ctrl-test lint cosim
@@ -37,7 +38,7 @@ test: pytest ctrl-test lint cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim extracted
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -49,6 +50,14 @@ layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
 $(GDS_DIR)/%.gds: layout/%.py
 	@mkdir -p $(GDS_DIR)
 	$(PYTHON_EXE) $< $@
+
+# Magic's netlists of the drawn cells, and the copies with parallel fingers
+# merged that the channel's benches simulate.
+extracted: layout
+	signoff extract signoff/lewstim_sink.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON) benches/merge_fingers.py $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$$cell.merged.spice || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # d_cosim library
@@ -114,7 +123,7 @@ lint:
 
 # Only this file's products are removed, since build/ also holds run folders.
 clean:
-	rm -rf $(COSIM_DIR) $(TB_DIR) $(LINT_DIR) $(GDS_DIR)
+	rm -rf $(COSIM_DIR) $(TB_DIR) $(LINT_DIR) $(GDS_DIR) $(EXTRACTED)
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

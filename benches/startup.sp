@@ -4,21 +4,50 @@
 .param tramp=5u
 
 * ---------------------------------------------------------------- supplies and references
-* vdd rises first, then vddd; rst_n is released once both are valid.
-Vdd    vdd    0  pwl(0 0 1u 0 {1u+tramp} {vdd})
-Vddd   vddd   0  pwl(0 0 3u 0 {3u+tramp} {vddd})
-* The bias and reference sources have 0.3 V of compliance below vdd and 2 pF
-* of pad and cable, so they never force a node that cannot take the current.
-Bibias vdd    ibias  i = {10u*ibias_scale} * max(0, min(1, (time - 1u)/{tramp})) * max(0, min(1, (v(vdd) - v(ibias))/0.3))
+* vdd rises first, then vddd; rst_n is released once both are valid. Each
+* ramp is one straight line written in 100 ns segments. Every corner is a
+* breakpoint, which keeps the time step near 50 ns while the level shifters
+* flip as vddd comes up; one 150 ns step into that flip stopped the run.
+Vdd    vdd    0  pwl(0 0 1u 0 1.1u {vdd*0.02} 1.2u {vdd*0.04} 1.3u {vdd*0.06}
++ 1.4u {vdd*0.08} 1.5u {vdd*0.1} 1.6u {vdd*0.12} 1.7u {vdd*0.14}
++ 1.8u {vdd*0.16} 1.9u {vdd*0.18} 2u {vdd*0.2} 2.1u {vdd*0.22}
++ 2.2u {vdd*0.24} 2.3u {vdd*0.26} 2.4u {vdd*0.28} 2.5u {vdd*0.3}
++ 2.6u {vdd*0.32} 2.7u {vdd*0.34} 2.8u {vdd*0.36} 2.9u {vdd*0.38}
++ 3u {vdd*0.4} 3.1u {vdd*0.42} 3.2u {vdd*0.44} 3.3u {vdd*0.46}
++ 3.4u {vdd*0.48} 3.5u {vdd*0.5} 3.6u {vdd*0.52} 3.7u {vdd*0.54}
++ 3.8u {vdd*0.56} 3.9u {vdd*0.58} 4u {vdd*0.6} 4.1u {vdd*0.62}
++ 4.2u {vdd*0.64} 4.3u {vdd*0.66} 4.4u {vdd*0.68} 4.5u {vdd*0.7}
++ 4.6u {vdd*0.72} 4.7u {vdd*0.74} 4.8u {vdd*0.76} 4.9u {vdd*0.78}
++ 5u {vdd*0.8} 5.1u {vdd*0.82} 5.2u {vdd*0.84} 5.3u {vdd*0.86}
++ 5.4u {vdd*0.88} 5.5u {vdd*0.9} 5.6u {vdd*0.92} 5.7u {vdd*0.94}
++ 5.8u {vdd*0.96} 5.9u {vdd*0.98} 6u {vdd})
+Vddd   vddd   0  pwl(0 0 3u 0 3.1u {vddd*0.02} 3.2u {vddd*0.04} 3.3u {vddd*0.06}
++ 3.4u {vddd*0.08} 3.5u {vddd*0.1} 3.6u {vddd*0.12} 3.7u {vddd*0.14}
++ 3.8u {vddd*0.16} 3.9u {vddd*0.18} 4u {vddd*0.2} 4.1u {vddd*0.22}
++ 4.2u {vddd*0.24} 4.3u {vddd*0.26} 4.4u {vddd*0.28} 4.5u {vddd*0.3}
++ 4.6u {vddd*0.32} 4.7u {vddd*0.34} 4.8u {vddd*0.36} 4.9u {vddd*0.38}
++ 5u {vddd*0.4} 5.1u {vddd*0.42} 5.2u {vddd*0.44} 5.3u {vddd*0.46}
++ 5.4u {vddd*0.48} 5.5u {vddd*0.5} 5.6u {vddd*0.52} 5.7u {vddd*0.54}
++ 5.8u {vddd*0.56} 5.9u {vddd*0.58} 6u {vddd*0.6} 6.1u {vddd*0.62}
++ 6.2u {vddd*0.64} 6.3u {vddd*0.66} 6.4u {vddd*0.68} 6.5u {vddd*0.7}
++ 6.6u {vddd*0.72} 6.7u {vddd*0.74} 6.8u {vddd*0.76} 6.9u {vddd*0.78}
++ 7u {vddd*0.8} 7.1u {vddd*0.82} 7.2u {vddd*0.84} 7.3u {vddd*0.86}
++ 7.4u {vddd*0.88} 7.5u {vddd*0.9} 7.6u {vddd*0.92} 7.7u {vddd*0.94}
++ 7.8u {vddd*0.96} 7.9u {vddd*0.98} 8u {vddd})
+
+* The bias and reference sources have about 0.2 V of compliance below vdd,
+* with a smooth knee for the solver, and 2 pF of pad and cable, so they never
+* force a node that cannot take the current.
+Bibias vdd    ibias  i = {10u*ibias_scale} * max(0, min(1, (time - 1u)/{tramp})) * 0.5*(1 + tanh((v(vdd) - v(ibias) - 0.1)/0.025))
 Cbias  ibias  0      2p
 
 * The precision reference answers cal_active, the controller's request.
-Biref  vdd    iref   i = {63u} * max(0, min(1, v(cal_raw)/{vddd})) * max(0, min(1, (v(vdd) - v(iref))/0.3))
+Biref  vdd    iref   i = {63u} * max(0, min(1, v(cal_raw)/{vddd})) * 0.5*(1 + tanh((v(vdd) - v(iref) - 0.1)/0.025))
 
 * ---------------------------------------------------------------- clock and requests
 Vclk   clk_a    0  pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
 Vrst   rst_a    0  pwl(0 0 12.2u 0 12.205u {vddd})
-Vpulse pulse_a  0  pwl(0 0 62.3u 0 62.305u {vddd} 70.3u {vddd} 70.305u 0)
+Vpulse pulse_a  0  pwl(0 0 50.3u 0 50.305u {vddd} 58.3u {vddd} 58.305u 0)
 Vhi    hi_a     0  {vddd}
 Vlo    lo_a     0  0
 
@@ -80,11 +109,13 @@ Ctis   ec     e2     1u
 .save i(vmeter) i(vdd) i(vddd) v(clk_a) v(rst_a) v(done_r) v(busy_r) v(p1p) v(p2p) v(n1p) v(n2p)
 
 .control
-* The shifters resolve together while vddd ramps, and at the default reltol
-* some corners then stop with "timestep too small". Gear at reltol 1e-4 holds
-* there, at about twice the CPU time.
-option method=gear reltol=1e-4
-tran 20n 190u 0 50n
+* XSPICE lowers trtol to 1 for the whole circuit, which took half again as
+* many time points here, so xtrtol restores the default of 7. Gear at reltol
+* 1e-4 stays: Gear at 1e-3 stopped in the supply ramp at fast, and the
+* trapezoidal rule at 1e-3 during calibration. KLU saves about a tenth.
+set xtrtol=7
+option method=gear reltol=1e-4 klu
+tran 100n 170u 0 250n
 set wr_singlescale
 set wr_vecnames
 let iload = i(vmeter)
@@ -98,5 +129,5 @@ let sig_p2 = v(p2p)
 let sig_n1 = v(n1p)
 let sig_n2 = v(n2p)
 wrdata startup.txt iload isupply sig_clk sig_rst_n sig_cal_done sig_busy sig_p1 sig_p2 sig_n1 sig_n2
-rusage time
+rusage all
 .endc

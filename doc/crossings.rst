@@ -179,37 +179,37 @@ build/crossings/table.md.
    * - hbridge_timing
      - ff_hot_low
      - bridge_overlap
-     - 5.95 ns
+     - 6.65 ns
      - 0 to 10 ns
      - met, schematic
    * - hbridge_timing
      - ss_hot_bcs
      - bridge_overlap
-     - 6.92 ns
+     - 7.58 ns
      - 0 to 10 ns
      - met, schematic
    * - hbridge_timing
      - ff_cold_wcs
      - bridge_overlap
-     - 3.71 ns
+     - 4.13 ns
      - 0 to 10 ns
      - met, schematic
    * - hbridge_timing
      - ff_hot_low
      - bridge_make_before_break
-     - 5.03 ns
+     - 5.71 ns
      - at least 0.5 ns
      - met, schematic
    * - hbridge_timing
      - ss_hot_bcs
      - bridge_make_before_break
-     - 5.87 ns
+     - 6.56 ns
      - at least 0.5 ns
      - met, schematic
    * - hbridge_timing
      - ff_cold_wcs
      - bridge_make_before_break
-     - 2.98 ns
+     - 3.40 ns
      - at least 0.5 ns
      - met, schematic
    * - offstate
@@ -233,25 +233,25 @@ build/crossings/table.md.
    * - levelup_power
      - ff_hot_low
      - levelup_powerup
-     - 0.190 V
+     - 0.079 V
      - at most 0.3 V
      - met, schematic
    * - levelup_power
      - ss_hot_bcs
      - levelup_powerup
-     - 0.275 V
+     - 0.121 V
      - at most 0.3 V
      - met, schematic
    * - levelup_power
      - ff_cold_wcs
      - levelup_powerup
-     - 0.203 V
+     - 0.094 V
      - at most 0.3 V
      - met, schematic
    * - comparator_decide
      - ff_hot_low
      - comparator_offset
-     - +0.22 nA
+     - +0.21 nA
      - -63 to +63 nA
      - met, schematic
    * - comparator_decide
@@ -270,12 +270,13 @@ build/crossings/table.md.
 4. Notes
 ========
 
-No block stopped working or missed a row at the crossings. The level
-shifters come closest: levelup_power gave 0.275 V against 0.3 V at
-ss_hot_bcs, with the output into the light load (a bridge command input),
-vdd ramping in 1 us and vddd absent. The same bench misses the row at the
-CI corner slow_cold (0.31 V, both supplies ramping together), and that case
-is open.
+No block stopped working or missed a row at the crossings. The first run
+of levelup_power gave 0.275 V against 0.3 V at ss_hot_bcs, with the output
+into the light load (a bridge command input), vdd ramping in 1 us and vddd
+absent, and the same bench missed the row at the CI corner slow_cold
+(0.31 V). A PMOS capacitor from vdd to the latch node was then added to
+lewstim_levelup, and every crossing was run again with it. The table gives
+that second run. The level shifter now reaches 0.121 V at ss_hot_bcs.
 
 The first comparator_decide run at ff_cold_wcs stopped with "timestep too
 small" at the comparator input during one strobe, so it gave no figure. The

@@ -114,7 +114,18 @@ now have 0.3 V of compliance below vdd and 2 pF of pad and cable, as a real
 source has. A second stop came at 5.9 to 6.3 us, while the 21 level shifters
 resolve together on the vddd ramp: the tt runs and the fast run at
 ibias_scale 1.1 stopped there at the default reltol, with or without
-rshunt. The deck now runs Gear at reltol 1e-4, at about twice the CPU time.
+rshunt. The deck then ran Gear at reltol 1e-4, at about twice the CPU time.
+
+The cause of the second stop was found later. Once vddd passes about 0.7 V,
+the four shifters whose input is high in reset (n1, n2, dis and trim4) lower
+their latch node x slowly until the latch snaps. The solver saw x move
+slowly, took one step of 150 ns into the snap and could not recover (tt,
+schematic, maximum step 250 ns). The supply ramps are now written as 100 ns
+segments of the same straight line. Each corner is a breakpoint, so the step
+stays near 50 ns through the power-up while a maximum step of 250 ns serves
+the rest of the record. Gear at reltol 1e-4 is still needed: with these
+ramps, Gear at 1e-3 stopped in the ramp at fast, and the trapezoidal rule at
+1e-3 passed the ramp but stopped during calibration at fast.
 
 2.5 Crossing commands read as a phase
 -------------------------------------
@@ -153,6 +164,18 @@ request cases, the settling check accepted a hold of two cycles, and clock
 edges while rst_n was unknown masked a missing reset on busy. Each case was
 corrected in the testbench, and each broken copy is now caught.
 
+2.9 Controller clock without analog edges
+-----------------------------------------
+
+A digital clock source (d_osc) for the controller removes the breakpoints of
+the analog clock's edges, which set about 30 time points per microsecond in
+the quiet phases. With it the run stopped at the first change of the
+controller's outputs after reset (14.5 us, tt), whatever the maximum step.
+The solver reached that instant with a step of up to 250 ns, and the 1 ns
+ramps of the output bridges then followed without a cut in step or order.
+The analog clock stays, because its edges put the solver on small steps just
+before every output change.
+
 3. Block benches and crossings
 ==============================
 
@@ -166,11 +189,12 @@ so the output PMOS conducts before the output NMOS can, and the light load
 follows it. The levelup_power bench (schematic) measured 0.31 V at
 slow_cold with both supplies ramping together (vdd 1.12 V, vddd 0.40 V) and
 0.26 V with vddd at 0 V, against 0.3 V. The heavy load stays below 0.12 V.
-The cell is not changed yet. A PMOS capacitor of 1/1 um from vdd to x makes
-x follow the ramp. In hand runs of the same deck with a modified copy of the
-cell it held the light load to 0.13 V at slow_cold and 0.11 V at fast, and a
-hand run of the levelup_unit deck at tt gave 0.7 ns more falling delay into
-0.3 pF.
+A PMOS capacitor of 1/1 um from vdd to x (xmcx) now makes x follow the
+ramp. The levelup_power bench gives 0.111, 0.105, 0.126 and 0.109 V at tt,
+slow, slow_cold and fast (schematic). A hand run of the levelup_unit deck at
+tt gave 0.7 ns more falling delay into 0.3 pF, and the bridge's high-side
+overlap grew from 6.95 to 7.61 ns at slow (hbridge_timing bench, schematic),
+within its 10 ns.
 
 3.2 Comparator bench stopping at the strobe
 -------------------------------------------

@@ -7,7 +7,8 @@ lewstim design review table
 
 The plan of the channel was reviewed before any circuit existed, by working
 concrete cases through it by hand. A second reading of the plan against the
-specification added three cases later. Each finding below was fixed in the
+specification added three cases later, and a review of the first landing
+added cases 14 to 19. Each finding below was fixed in the
 plan or in the design, and names the test or run that covers it. A test that
 is not built yet is marked pending, and the same item stands in
 signoff/pending.
@@ -51,8 +52,9 @@ fix and the covering test.
      - Calibration runs with code 63 forced and the bridge in park1. The
        layout keeps the shared return at 0.25 Ohm or less, with the reference
        diode's source taken from the array.
-     - Row fs_calibrated on the schematic now. The extracted core and the
-       hand calculation of the rail resistance are pending with the layout.
+     - Row fs_calibrated on the extracted core and OTA. The hand
+       calculation in layout/lewstim_core.py gives 0.044 Ohm of shared return
+       from the one vss pin through three TopMetal1 straps.
    * - 4
      - Phase commands were not sequenced, so a pulse straddling cal_done got
        48 cycles of A and 50 of B (about 2 nC net).
@@ -98,18 +100,17 @@ fix and the covering test.
      - medium
      - The transient sets its print and maximum steps, lasts 190 us and
        reports its CPU time.
-     - cpu_s in every startup run. CI wall time in the README. The runs
-       took 755 to 1157 s of CPU each in CI, over the plan's 5 minutes,
-       because the deck needs reltol 1e-4 through the supply ramp.
+     - cpu_s and timepoints in every startup run. CI wall time in the
+       README. See case 14.
    * - 10
      - The bridge rules forbade both a high-side overlap and a gap, and the
        hand-over from A to B needs one of them.
      - low
      - Each phase begins with a low-side make-before-break change and ends
        with a high-side hand-over of at most 10 ns overlap, through park2.
-     - Row net_charge. Controller testbench check of the state order. The
-       bridge unit bench hbridge_timing measures 2.3 to 4.3 ns of overlap
-       over the corners (run by hand, not in CI).
+     - Row net_charge. Controller testbench check of the state order. Own
+       rows bridge_overlap and bridge_make_before_break (hbridge_timing
+       bench, four corners). See case 16.
    * - 11
      - In the off state the sink was disabled and nothing pulled the sink
        node down, so N1 and N2 were cut off and the electrode floated instead
@@ -126,12 +127,67 @@ fix and the covering test.
      - Binding figures 1 and 3 ask for extracted transistors, but no
        configuration of kind analog was planned for the drawn core.
      - medium
-     - The drawn core and OTA get configurations of kind analog, and the
-       startup and compliance benches run on their extracted netlists.
-     - Pending with the layout.
+     - The drawn core and OTA have their own configuration of kind analog
+       (signoff/lewstim_sink.toml), and every bench of the channel runs on
+       their extracted netlists.
+     - DRC, LVS and sink_stability in signoff/lewstim_sink.toml. Rows
+       fs_calibrated and compliance on the extracted core and OTA.
    * - 13
      - A request with width 0 was accepted, which a down-counter could turn
        into 256 cycles per phase (about 258 nC).
      - medium
      - Requests with width 0 are ignored, as those with amp 0.
      - Controller testbench case for width 0 (bridge stays in off).
+   * - 14
+     - A startup run took 755 to 1164 s of CPU against a 20-minute
+       time-out, and CI with two other simulations beside it stopped 8 of
+       the 12 runs. The whole record ran at Gear and reltol 1e-4 to pass
+       the vddd ramp.
+     - high
+     - The ramp stop was traced to one long step into the snap of four
+       level shifters. The supply ramps are written in 100 ns segments, the
+       maximum step is 250 ns elsewhere, xtrtol restores the truncation
+       tolerance that XSPICE lowers, KLU solves the matrix, and the record
+       is 20 us shorter. Gear at 1e-4 stays (see doc/failures.rst, 2.4 and
+       2.9). The drawn cells are simulated with their parallel fingers
+       merged. The bench's time-out is 30 minutes.
+     - cpu_s and timepoints in every startup run. CI's wall time in the
+       README.
+   * - 15
+     - No CI row showed the calibrated full scale under mismatch, where the
+       replica's ratio to full scale alone moves by about 0.3 % sigma.
+     - high
+     - The calsearch bench runs the controller's search on transistors as a
+       static trim search, with 30 mismatch samples.
+     - Own rows cal_mismatch (2 %) and cal_mismatch_stretch (1 %, stretch).
+   * - 16
+     - The high-side overlap, the low-side make-before-break, the level
+       shifters' power-up state and the comparator's offset were checked only
+       by decks run by hand.
+     - medium
+     - The three decks are sign-off benches with own rows at every corner,
+       and their measurements have tests.
+     - Own rows bridge_overlap, bridge_make_before_break, levelup_powerup
+       and comparator_offset. The level shifter row failed at slow_cold at
+       first (doc/failures.rst, 3.1) and the cell was mended.
+   * - 17
+     - The channel's stability deck holds the bridge, which the drawn sink's
+       configuration of kind analog does not list.
+     - medium
+     - benches/sink_stability.sp runs the two drawn cells alone, with the
+       bridge's on-resistance as resistors.
+     - sink_stability in signoff/lewstim_sink.toml, on the extracted cells.
+   * - 18
+     - The crossings were run for the comparator and level shifters only.
+     - medium
+     - ``make crossings`` runs every block's shortest bench at three
+       crossing corners outside CI.
+     - doc/crossings.rst.
+   * - 19
+     - The SAR cleared a rejected trial bit a cycle before it set the next,
+       so the trim DAC visited a far code for a cycle.
+     - low
+     - The decision and the next trial bit take effect on one clock edge,
+       and the hold after a trim change is two cycles (three before).
+     - Row cal_cycles (35 cycles, 45 before). Controller testbench check that
+       every trim change stays on the search path.

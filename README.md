@@ -31,70 +31,128 @@ precision reference.
 ```
 
 The blocks are listed in the table below. Each leaf is one hand-written
-subcircuit under spice/, and spice/lewstim_afe.spice joins them.
+subcircuit under spice/, and spice/lewstim_afe.spice joins them. The output
+sink (lewstim_core and lewstim_ota) is drawn, each cell by one klayout.db
+script under layout/.
 
-| Cell | Contents |
-|---|---|
-| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps |
-| lewstim_ota | PMOS-input folded-cascode OTA, cap_cmim compensation, output clamp when disabled |
-| lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock |
-| lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch |
-| lewstim_levelup, lewstim_leveldown | 1.2 V to vdd and vdd to 1.2 V shifters; levelup holds its output low while vddd is absent |
-| lewstim_ctrl (rtl/) | calibration SAR and pulse sequencer, SystemVerilog |
+| Cell | Contents | Layout |
+|---|---|---|
+| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps | layout/lewstim_core.py, 88021 um2 |
+| lewstim_ota | PMOS-input folded-cascode OTA, cap_cmim compensation, output clamp when disabled | layout/lewstim_ota.py, 6549 um2 |
+| lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock | schematic only |
+| lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch | schematic only |
+| lewstim_levelup, lewstim_leveldown | 1.2 V to vdd and vdd to 1.2 V shifters; levelup holds its output low while vddd is absent | schematic only |
+| lewstim_ctrl (rtl/) | calibration SAR and pulse sequencer, SystemVerilog | not yet through the flow |
 
 ## 2. Results
 
-Every figure below is from `signoff run signoff/lewstim.toml` in CI on schematic
-transistors (kit models, estimated wire loads, no layout yet), over the
-corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V,
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit 953001b, which ran `signoff run` on both configurations. The corners
+are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V,
 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30 fixed-seed
-samples at tt. The table gives the worst value over the runs of each row.
+samples at tt.
+
+In every channel bench lewstim_core and lewstim_ota are simulated from their
+extracted layouts: Magic's capacitance-only netlist, with the parallel
+fingers of each device merged and the shorted dummy units dropped
+(`make extracted`). The other blocks have no layout yet and are simulated
+from their schematics with estimated wire loads, so signoff labels the rows
+of signoff/lewstim.toml "met on the schematic". The sink's own configuration
+(signoff/lewstim_sink.toml) simulates Magic's netlist as extracted.
+
+The rows of the channel are listed in the table below, each with the worst
+value over its runs.
 
 | Row | Bench | Runs | Limit | Worst | Status |
 |---|---|---|---|---|---|
-| fs_calibrated, calibrated full-scale error | startup | 4 corners x ibias_scale 0.9, 1.0, 1.1 | within 2 % | +0.43 % (fast, 1.0); range -0.24 to +0.43 % | met, schematic (stretch 1 % met too) |
-| function_typical | startup | tt, ibias_scale 1.0 | within 2 % | +0.30 % | met, schematic |
-| fs_untrimmed, error at trim code 16 | trim | 4 corners x 3 bias points | within 20 % | +11.30 % (fast, 1.1) | met, schematic |
-| net_charge | startup | 12 runs | 250 pC | 1.18 pC (tt) | met, schematic |
-| cal_cycles | startup | 12 runs | 60 | 45 | met, schematic (controller in d_cosim) |
-| idle_current | startup | tt | 200 uA | 62.1 uA | met, schematic |
-| powerup_charge | startup | 12 runs | 250 pC | 2.86 pC (slow) | met, schematic |
-| dnl | dnl | 30 samples | 0.5 LSB | 0.086 LSB | met, schematic (stretch 0.25 LSB met too) |
-| unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.43 % | met, schematic |
-| trim_span_down, trim_span_up | trim | 12 runs | 20 % | 24.18 %, 22.65 % | met, schematic |
-| trim_steps | trim | 30 samples | 0.5 step | 0.144 step | met, schematic |
-| compliance, 2 kOhm against 100 Ohm at 3.0 V | compliance | 4 corners | 1 % | 0.0001 % | met, schematic |
-| sink_stability, phase margin | stability | 4 corners, codes 1 and 63, 100 Ohm and 2 kOhm | 50 deg | 86.1 deg (fast) | met, schematic |
-| off_short, off-state discharge (own row) | offstate | 4 corners | 90 % | 95.5 % (slow) | met, schematic |
+| fs_calibrated, calibrated full-scale error | startup | 4 corners x ibias_scale 0.9, 1.0, 1.1 | within 2 % | +0.43 % (fast, 1.0); range -0.24 to +0.43 % | met (stretch 1 % met too) |
+| function_typical | startup | tt, ibias_scale 1.0 | within 2 % | +0.30 % | met |
+| fs_untrimmed, error at trim code 16 | trim | 4 corners x 3 bias points | within 20 % | +11.30 % (fast, 1.1); range -9.15 to +11.30 % | met |
+| net_charge | startup | 12 runs | 250 pC | 1.16 pC (tt, 0.9) | met |
+| cal_cycles | startup | 12 runs | 60 | 35 | met (controller in d_cosim) |
+| idle_current | startup | tt | 200 uA | 62.1 uA | met |
+| powerup_charge | startup | 12 runs | 250 pC | 3.47 pC (slow, 0.9) | met |
+| dnl | dnl | 30 samples | 0.5 LSB | 0.095 LSB | met (stretch 0.25 LSB met too) |
+| unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.43 % | met |
+| trim_span_down, trim_span_up | trim | 12 runs | 20 % | 24.18 %, 22.65 % | met |
+| trim_steps | trim | 30 samples | 0.5 step | 0.187 step | met |
+| compliance, 2 kOhm against 100 Ohm at 3.0 V | compliance | 4 corners | 1 % | 0.0001 % | met |
+| sink_stability, phase margin | stability | 4 corners, codes 1 and 63, 100 Ohm and 2 kOhm | 50 deg | 84.4 deg (fast) | met |
 | ctrl_reset, unknown outputs after reset | ctrl_reset (Icarus) | once | 0 | 0 | met |
+| off_short, off-state discharge (own row) | offstate | 4 corners | 90 % | 95.5 % (slow) | met |
+| cal_mismatch, calibrated error under mismatch (own row) | calsearch | 30 samples | within 2 % | +1.08 % (sample 24); range -0.83 to +1.08 % | met |
+| cal_mismatch_stretch (own row) | calsearch | 30 samples | within 1 % | +1.08 % (sample 24) | missed by one sample, stretch, gates nothing |
+| bridge_overlap, high-side hand-over (own row) | hbridge_timing | 4 corners | 0 to 10 ns | 7.61 ns (slow) | met |
+| bridge_make_before_break, low-side change (own row) | hbridge_timing | 4 corners | 0.5 ns | 3.38 ns (fast) | met |
+| levelup_powerup, shifter output with vddd absent or ramping (own row) | levelup_power | 4 corners | 0.3 V | 0.126 V (slow_cold) | met |
+| comparator_offset, decision offset (own row) | comparator_decide | 4 corners | within 63 nA | -0.92 nA (fast) | met |
 | model_agreement | model | | 1 % | | pending: no model yet |
 | ctrl_bench | | | 0 | | pending: the testbench has no real-number model around it yet |
 | ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | pending: no flow script yet |
 
-Binding figures 1 and 3 of the specification ask for extracted transistors.
-No layout is drawn yet, so those rows are met on the schematic only and the
-layout stands in signoff/pending. The startup bench prints its CPU time
-(cpu_s), 755 to 1157 s per run with 8 runs sharing the cores. A whole CI run took 1973 s (33 minutes) of wall time on 8 cores, over the 30-minute aim, mostly in the 12 startup runs.
+The drawn sink's configuration, signoff/lewstim_sink.toml, gave SIGNOFF PASS
+in the same run. Its rows are given in the table below.
+
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck | 0 errors in lewstim_core and lewstim_ota (density and antenna rules not run) |
+| LVS | both cells match their schematics |
+| sink_stability, the two extracted cells with resistor loads | 84.3 to 85.6 deg over the four corners, limit 50 deg |
+| planted fault layout_switch_gate | caught by LVS |
+
+The channel's verdict was SIGNOFF OPEN: every failed item stands in
+signoff/pending. Both planted faults of the channel (unreset_busy,
+discharge_gate_parity) were caught.
+
+The startup bench prints its CPU time (cpu_s) and its accepted time points
+(timepoints). In that CI run its 12 runs took 348 to 469 s of CPU (422 s at
+tt, ibias_scale 1.0) and 9576 to 10141 time points, with eight runs sharing
+the cores. Its time-out is 30 minutes. The whole CI run took 1487 s
+(25 minutes) of wall time on 8 cores. The plan's 300 s per run is not
+reached. The time floor is set by the analog clock's edges, about 30 time
+points per microsecond in the quiet phases, and by the Gear integration at
+reltol 1e-4 that the supply ramp and calibration need at fast (doc/failures.rst,
+sections 2.4 and 2.9).
+
+The static calibration search and the startup bench were compared once
+outside CI at tt. calsearch without mismatch ends on trim code 15 with
++0.296 % of error, and a run of the startup deck that saved the trim lines
+ended on the same code.
+
+Two points stay open. The offstate bench's operating points converge only
+through ngspice's transient fallback, which signoff notes in the run, and
+attempts with a sweep and a shunt conductance did not cure it. The hand
+calculation of the core's vss return uses typical sheet resistances only.
 
 ## 3. Use
 
-`make` builds the controller's d_cosim library and runs the startup bench at
-the typical corner, printing its figures. `make test` is the test command
-that CI runs: the Python measurement tests (pytest), the controller's Icarus
-testbench and reset test, Verilator lint with a Yosys synthesis check, and
-the d_cosim build.
+`make` builds the controller's d_cosim library, the layouts and their
+extracted netlists, and runs the startup bench at the typical corner,
+printing its figures. `make test` is the test command that CI runs: the
+Python measurement tests (pytest), the controller's Icarus testbench and
+reset test, Verilator lint with a Yosys synthesis check, and the d_cosim
+build. `make layout` writes build/gds/lewstim_core.gds and
+build/gds/lewstim_ota.gds from the scripts under layout/, and `make
+extracted` runs Magic's extraction through `signoff extract` and merges the
+parallel fingers. `make crossings` runs each block's shortest bench at three
+crossing corners outside CI and writes build/crossings/table.md, which
+doc/crossings.rst records.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, the
-IHP SG13G2 kit under $PDK_ROOT, Verilator, Icarus Verilog, Yosys, Python 3
-and the sign-off command `signoff`. `signoff run signoff/lewstim.toml` is the
-project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, signoff/pending, which CI prints. `.ci/run` installs what is missing,
-builds from source, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending.
+IHP SG13G2 kit under $PDK_ROOT, Python with the klayout module
+($PYTHON_EXE), Verilator, Icarus Verilog, Yosys, Python 3 and the sign-off
+command `signoff`. `signoff run signoff/lewstim.toml` and `signoff run
+signoff/lewstim_sink.toml` are the project's sign-off. The last line of each
+gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, signoff/pending, which CI
+prints. `.ci/run` installs what is missing, builds from source, runs `make
+test`, runs `signoff run` on every configuration in signoff/ and prints
+signoff/pending.
 
 ## 4. Documents
 
-doc/design_review.rst holds the review of the plan and the test that covers
-each finding. doc/failures.rst records each design failure met, with its
-cause and fix.
+doc/design_review.rst holds the review of the plan and of the first landing,
+with the test that covers each finding. doc/failures.rst records each design
+failure met, with its cause and fix. doc/crossings.rst holds the crossing
+corners' results. doc/layout_core.png and doc/layout_ota.png show the two
+layouts.

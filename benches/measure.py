@@ -53,6 +53,14 @@ def read_table(path):
     return columns
 
 
+def time_column(table):
+    """The time column of a transient, which must be long enough and increasing."""
+    times = column(table, "time")
+    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
+        raise DataError("time column is short or not increasing")
+    return times
+
+
 def column(table, name, length=None):
     if name not in table:
         raise DataError(f"column {name} is missing")
@@ -215,9 +223,7 @@ def windows(times, high, threshold, shortest=0.0):
 def startup(table, vddd):
     """Figures of one start-up run: calibration, pulse, charge and idle current."""
     threshold = vddd / 2
-    times = column(table, "time")
-    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
-        raise DataError("time column is short or not increasing")
+    times = time_column(table)
     load = column(table, "iload")
     clock = column(table, "sig_clk")
     reset = column(table, "sig_rst_n")
@@ -329,9 +335,7 @@ def handovers(times, rising, falling, threshold, window=HANDOVER_WINDOW):
 
 def hbridge_timing(table):
     """Low-side make-before-break, high-side overlap and D/P common conduction of the bridge."""
-    times = column(table, "time")
-    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
-        raise DataError("time column is short or not increasing")
+    times = time_column(table)
     p1, p2, n1, n2, d = (column(table, "cond_" + name, len(times)) for name in ("p1", "p2", "n1", "n2", "d"))
 
     # Each change of the low side must bring the new switch to 500 Ohm before
@@ -369,9 +373,7 @@ LEVELUP_LOADS = ("h", "l")
 
 def levelup_power(table, cases=LEVELUP_CASES):
     """Highest level shifter output before the input first rises, with the supplies ramping."""
-    times = column(table, "time")
-    if len(times) < 10 or any(b <= a for a, b in zip(times, times[1:])):
-        raise DataError("time column is short or not increasing")
+    times = time_column(table)
     drive = column(table, "a", len(times))
     rises = edges(times, drive, max(drive) / 2, True)
     falls = edges(times, drive, max(drive) / 2, False)
@@ -444,34 +446,14 @@ def comparator_offset(prior, excess, decision):
     return figures
 
 
-TABLE_KINDS = ("hbridge_timing", "levelup_power", "comparator")
-
-
-def table_figures(kind, path):
-    """Figures of the block benches, printed as main() prints them."""
-    try:
-        table = read_table(path)
-        if kind == "hbridge_timing":
-            figures = hbridge_timing(table)
-        elif kind == "levelup_power":
-            figures = levelup_power(table)
-        else:
-            figures = comparator_offset(*(column(table, name) for name in ("prior_decision", "excess_na", "decided_high")))
-    except DataError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 # ---------------------------------------------------------------- command line
 
+TABLE_KINDS = ("dnl", "trim", "compliance", "offstate", "hbridge_timing", "levelup_power", "comparator")
+
+
 def main(arguments):
-    if len(arguments) == 2 and arguments[0] in TABLE_KINDS:
-        return table_figures(*arguments)
-    if len(arguments) < 2 or arguments[0] not in ("dnl", "trim", "compliance", "offstate", "stability", "startup"):
-        print("usage: measure.py dnl|trim|compliance|offstate FILE", file=sys.stderr)
+    if len(arguments) < 2 or arguments[0] not in TABLE_KINDS + ("stability", "startup"):
+        print("usage: measure.py dnl|trim|compliance|offstate|hbridge_timing|levelup_power|comparator FILE", file=sys.stderr)
         print("       measure.py startup FILE VDDD [LOG]", file=sys.stderr)
         print("       measure.py stability FILE...", file=sys.stderr)
         return 2
@@ -489,6 +471,12 @@ def main(arguments):
             figures = compliance(*values)
         elif kind == "offstate":
             figures = offstate(*(column(table, name, 1)[0] for name in ("ipos", "ineg")))
+        elif kind == "hbridge_timing":
+            figures = hbridge_timing(table)
+        elif kind == "levelup_power":
+            figures = levelup_power(table)
+        elif kind == "comparator":
+            figures = comparator_offset(*(column(table, name) for name in ("prior_decision", "excess_na", "decided_high")))
         else:
             if len(arguments) < 3:
                 raise DataError("startup needs vddd in volts")

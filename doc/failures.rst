@@ -214,3 +214,79 @@ The first calsearch deck kept its trim code in a vector named code, which
 is also a node of static_sink.inc. After each operating point the node's
 voltage hid the vector and indexing it failed. The search vectors now carry
 a sar_ prefix.
+
+4. Channel model
+================
+
+4.1 Code sweeps through the extracted core
+------------------------------------------
+
+The first model bench swept the trim and DAC codes as full DC tables. Every
+code at which a unit turned off forced gmin stepping, about 1.7 s a point on
+the extracted core and about 2 minutes a run. The bench now ramps each gate
+through its 1 kOhm with an injected current and only turns bits on, so the
+per-bit weights come from 19 stages in 8 s. The sum of the weights gave the
+full tt tables within 0.021 % (trim) and 0.001 LSB (DAC).
+
+4.2 Off-state operating point in the full fixture
+-------------------------------------------------
+
+The electrode short in the off state, taken in the whole static fixture, fell
+back to a transient operating point (20 to 150 s, and once failed), for the
+same reason as the offstate bench's points. The model bench takes the short
+from the bridge alone, which converges in 0.6 s.
+
+4.3 Comparator offset bisection
+-------------------------------
+
+The first bisection of the comparator's offset moved the wrong end of the
+bracket on a high decision, and its state vectors, made after the first
+run, vanished with that run's plot (as in 2.2). The bracket now follows the
+decision, and the vectors are made before the first analysis.
+
+4.4 Compliance knee shape
+-------------------------
+
+A power-law smooth minimum for the knee lost 0.2 to 0.5 % of current at 0.5
+to 0.8 V of headroom, where the transistors lose nothing. A log-sum-exp
+smooth minimum is used instead: under 0.05 % above 0.5 V of headroom and
+1.9 % worst inside the knee (model bench, tt, extracted core and OTA).
+
+4.5 Model time steps
+--------------------
+
+A 40-step bisection of the knee every 10 ns made one calibration and pulse
+take 2 s in Icarus, too slow for 1000 Monte Carlo draws. The model now takes
+a direct path while headroom is ample and refreshes only after 1 mV on the
+capacitor or half the gate line's time constant: 165 steps per calibration.
+A value read in the same time step as the refresh showed the previous step,
+so the model's probe forces a refresh before a reading.
+
+4.6 Residue check at the upper trim rail
+----------------------------------------
+
+The controller testbench first reported residues of -0.7 to -2.2 steps at
+SAR targets just above trim 31. Those targets lie past the rail, where the
+search correctly ends on 31. For a result of 31 the testbench now takes the
+next code as one step beyond 31, and checks the residue only where the
+reference lies inside that range.
+
+5. Controller flow
+==================
+
+5.1 Clock tree root over the fanout limit
+-----------------------------------------
+
+With a cluster size of 8 and a buffer distance of 100 um the clock tree's
+root drove 16 buffers, twice the Liberty fanout limit, because the tree was
+one level too shallow for the 100 um spread of the flip-flops. A buffer
+distance of 50 um gives a three-level tree with a fanout of 4.
+
+5.2 Hold at the core's inputs
+-----------------------------
+
+After the clock tree, with the port delays on its mean arrival, 17
+endpoints missed hold by up to 17 ps: pulse_meta, the held amp and width
+registers and the reset synchroniser, fed by core inputs that may change
+right at the edge. The repair step after the tree inserts 17 hold buffers,
+and the fast corner's hold slack is +0.10 ns (ctrl_flow bench).

@@ -1,6 +1,6 @@
-======================
+=======================
 lewstim design failures
-======================
+=======================
 
 1. Circuits
 ===========
@@ -102,7 +102,7 @@ them by index.
 
 The startup deck first wrote its data under the names clk, busy and p1, which
 are also XSPICE digital nodes of the deck, and wrdata refused them as vectors
-of another length. The data columns now carry a sig_ prefix.
+of another length. The data columns now carry a ``sig_`` prefix.
 
 2.4 Start-up transient stopping during the supply ramp
 ------------------------------------------------------
@@ -213,7 +213,7 @@ integrated over 1 us.
 The first calsearch deck kept its trim code in a vector named code, which
 is also a node of static_sink.inc. After each operating point the node's
 voltage hid the vector and indexing it failed. The search vectors now carry
-a sar_ prefix.
+a ``sar_`` prefix.
 
 4. Channel model
 ================

@@ -471,7 +471,7 @@ module lewstim_ctrl_tb;
   endtask
 
   // Reset asserted off the clock edge must reach the reset outputs at once,
-  // hold them while rst_n is low, and lead to a new calibration.
+  // hold them while rst_n is low, and end in a new calibration.
   task automatic reset_in(input int state, input string label);
     int waited;
     waited = 0;

@@ -1,0 +1,711 @@
+=================================================
+lewstim self-calibrating biphasic current channel
+=================================================
+
+1. Description
+==============
+
+lewstim is one output channel of an implantable neuromuscular stimulator on
+IHP SG13G2, built from sg13_hv devices on a 3.0 to 3.6 V supply and specified
+from 0 to 85 C. It delivers up to 1.008 mA in 63 steps of 16 uA through an
+H-bridge, so one regulated-cascode current sink carries both phases of a
+biphasic pulse. A 5-bit gain trim in the bias mirror is set after every reset
+by a successive-approximation controller, which compares a 1/16 replica of
+full scale with a 63 uA precision reference. The calibrated full-scale current
+is within 2 % of 1.008 mA at every corner.
+
+The channel contains the following blocks:
+
+* a cascoded NMOS input mirror fed by an untrimmed 10 uA bias current, with a
+  5-bit trim DAC and a half-step unit in its reference leg (50 + trim units);
+* a 6-bit binary-weighted NMOS DAC of 63 unit cells of 16 uA, and a replica of
+  four units at 63/64 of the unit width;
+* a regulated-cascode output device whose gain-boost amplifier is a
+  PMOS-input folded-cascode OTA compensated with a MIM capacitor;
+* an H-bridge of two PMOS high-side and two NMOS low-side switches with
+  interlocked gate drivers and a discharge device;
+* an integrating current comparator (reset switch to vcm, preamplifier,
+  StrongARM latch and SR latch);
+* the controller lewstim_ctrl on sg13g2_stdcell at 1.2 V, with level shifters
+  to and from the 3.3 V domain.
+
+2. Block diagram
+================
+
+The signal path is shown below.
+
+::
+
+   ibias --> [input mirror -> trim DAC + half unit -> PMOS return -> reference diode] --vg--+
+                                                                                           |
+          +------------------------------ vg (DAC gate line) ------------------------------+
+          |                                  |
+   [replica, 4 units at 63/64] --+     [DAC, 63 units, binary 1..32] --x--+
+                                 |                                        |
+   iref (63 uA) --> comparison node                 [OTA: inn = x, inp = vxref] --> cg
+                         |                                                |
+   [integrating comparator]                                          [cascode] --> sink
+                         |                                                |
+   clk, rst_n, pulse --> [lewstim_ctrl, 1.2 V] -- level shifters --> trim, code, bridge
+                                                                          |
+              vdd -- P1 -- e1 ==== electrode ==== e2 -- P2 -- vdd         |
+                           e1 -- N1 --+-- N2 -- e2                        |
+                                      +------------- sink ----------------+-- D -- vss
+
+3. Pins
+=======
+
+The channel's pins are listed in the table below. Digital pins are at the
+vddd level (1.08 to 1.32 V) and belong to the controller. The controller's
+own outputs to the analog blocks (trim, half, code, cal_active, cmp_rst,
+cmp_clk, sink_en, p1, p2, n1, n2, dis) and the comparator's decision cmp stay
+inside the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 60
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply of the sink, bridge, comparator and level shifters
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - controller supply and input side of the level shifters
+   * - vss
+     - ground
+     - 0 V
+     - common ground and substrate
+   * - ibias
+     - current input
+     - 10 uA into the pin
+     - untrimmed bias current, +-10 % (ibias_scale 0.9 to 1.1)
+   * - iref
+     - current input
+     - 63 uA into the pin
+     - precision calibration reference, drawn only while cal_active is high
+   * - e1, e2
+     - analog output
+     - 0 to vdd
+     - electrode terminals of the H-bridge
+   * - clk
+     - digital input
+     - vddd
+     - 1 MHz clock
+   * - rst_n
+     - digital input
+     - vddd
+     - asynchronous reset, active low, released in step with clk; a release
+       starts a calibration
+   * - pulse
+     - digital input
+     - vddd
+     - pulse request on its rising edge, synchronised with two flip-flops
+   * - amp[5:0]
+     - digital input
+     - vddd
+     - pulse amplitude in steps of 16 uA, latched at the request
+   * - width[7:0]
+     - digital input
+     - vddd
+     - phase width in clock cycles, latched at the request
+   * - cal_done
+     - digital output
+     - vddd
+     - calibration finished, pulses accepted
+   * - busy
+     - digital output
+     - vddd
+     - a pulse is running
+
+4. Operation
+============
+
+4.1 Power-up
+------------
+
+rst_n must be held low until both supplies are valid. While vddd is absent
+every level shifter output stays low, so the sink is disabled (OTA output
+clamped, DAC switches open) and all four bridge switches are off. Once vddd
+is valid the controller's reset state is off, in which the sink stays
+disabled and N1, N2 and the discharge device short the electrode, so any
+residual charge decays passively.
+
+4.2 Calibration
+---------------
+
+Calibration starts at the release of rst_n and needs no request. The
+controller forces code 63 and the bridge state park1, so the DAC array
+carries full-scale current and its source-rail drop is trimmed out with the
+rest of the chain. After 12 cycles of settling it runs five SAR steps from
+the reset trim code 16, MSB first. Each step sets the trial bit, holds the
+comparison node at vcm for 2 cycles while the gate line settles, integrates
+iref less the replica current for one cycle and strobes the latch. The trial
+bit is kept only if the replica current is below iref, and a rejected bit is
+cleared on the clock edge that sets the next trial bit, so the trim DAC only
+visits codes on the search path. At cal_done the half-step unit is switched
+on for good, which centres the result within half a step, and the replica,
+comparator and reference request are switched off. Calibration takes 35
+cycles from reset release to cal_done.
+
+4.3 Pulse sequence
+------------------
+
+A pulse is requested by a rising edge on pulse. Requests are ignored before
+cal_done, during a pulse, and when amp or width is 0. amp and width are
+latched when the request is accepted. The bridge then runs through the
+sequence in the table below, so both phases last exactly width cycles by
+construction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - State
+     - Cycles
+     - Electrode
+   * - off
+     - until a request
+     - shorted through N1, N2 and the discharge device
+   * - park1
+     - 5
+     - sink enabled through P1 and N1, no electrode current
+   * - A
+     - width
+     - current from e1 to e2
+   * - park2
+     - 1
+     - sink through P2 and N2, no electrode current
+   * - B
+     - width
+     - current from e2 to e1
+   * - park1
+     - 2
+     - no electrode current
+   * - off
+     -
+     - shorted
+
+4.4 Bridge states
+-----------------
+
+The switches that are on in each bridge state are given in the table below.
+Each phase begins with a make-before-break change on the low side and ends
+with a high-side hand-over whose overlap is at most 10 ns, so the sink always
+has a path while it is enabled and the electrode is never shorted during a
+pulse. The discharge device is on only in off, and an interlock in the
+drivers keeps it off while either P switch is on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - State
+     - On
+     - Sink
+     - Electrode
+   * - off
+     - N1, N2, D
+     - disabled
+     - shorted
+   * - park1
+     - P1, N1
+     - enabled
+     - e2 floats, no current
+   * - A
+     - P1, N2
+     - enabled
+     - current from e1 to e2
+   * - park2
+     - P2, N2
+     - enabled
+     - e1 floats, no current
+   * - B
+     - P2, N1
+     - enabled
+     - current from e2 to e1
+
+4.5 Reset
+---------
+
+rst_n is asynchronous on assertion: every controller output returns to its
+reset value at once, in any state, and the bridge goes to off. Release is
+aligned to clk by a two-stage synchroniser and starts a new calibration.
+Reset asserted during a pulse therefore ends it within one cycle, with the
+electrode shorted.
+
+5. Electrical characteristics
+=============================
+
+Every figure in this section comes from one run of `.ci/run` on a clean
+clone of commit 3afae50, which ran `signoff run signoff/lewstim.toml`
+(verdict SIGNOFF PASS). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+85 C, wcs passives), slow_cold (ss, 3.0 V, 0 C, wcs) and fast (ff, 3.6 V,
+0 C, bcs), with vddd at 1.2, 1.08, 1.08 and 1.32 V. Min and max are taken
+over every run that the conditions name, and typ is the tt run at
+ibias_scale 1.0 (for mismatch rows, the mean of the 30 samples). Unless a
+row says otherwise, the netlist is X: lewstim_core and lewstim_ota from
+their extracted layouts (Magic's capacitance-only netlist with parallel
+fingers merged), and the bridge, comparator and level shifters from their
+schematics with estimated wire loads. signoff labels such rows "met on the
+schematic", because the blocks that are not drawn yet are schematics.
+
+The specification's rows are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 8 8 8 10 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench, netlist
+   * - Full-scale current after calibration, error against 1.008 mA, worse
+       phase
+     - 4 corners, ibias_scale 0.9, 1.0, 1.1
+     - -0.24 %
+     - +0.30 %
+     - +0.43 %
+     - +-2 % (stretch +-1 %)
+     - startup, X
+   * - Full-scale error before trim, trim code 16
+     - 4 corners, ibias_scale 0.9, 1.0, 1.1
+     - -9.15 %
+     - +1.07 %
+     - +11.30 %
+     - +-20 %
+     - trim, X
+   * - Trim range below the reset code
+     - 4 corners, 3 bias points
+     - 24.18 %
+     - 24.19 %
+     - 24.19 %
+     - at least 20 %
+     - trim, X
+   * - Trim range above the reset code
+     - 4 corners, 3 bias points
+     - 22.65 %
+     - 22.66 %
+     - 22.66 %
+     - at least 20 %
+     - trim, X
+   * - Largest trim step deviation from the mean step
+     - tt, 30 mismatch samples
+     - 0.026 step
+     - 0.079 step
+     - 0.187 step
+     - 0.5 step
+     - trim, X
+   * - DNL
+     - tt, 30 mismatch samples
+     - 0.013 LSB
+     - 0.039 LSB
+     - 0.095 LSB
+     - 0.5 LSB (stretch 0.25 LSB)
+     - dnl, X
+   * - DAC unit current, sigma over mean
+     - tt, 30 mismatch samples
+     -
+     - 0.43 %
+     -
+     - 1 %
+     - dnl, X
+   * - Full-scale current into 2 kOhm against 100 Ohm, worse phase
+     - 4 corners, vdd 3.0 V
+     - 0.00003 %
+     - 0.00003 %
+     - 0.00009 %
+     - 1 %
+     - compliance, X
+   * - Net charge, 50 us per phase full-scale pulse into 1 kOhm and 1 uF
+     - 4 corners, 3 bias points
+     - 1.00 pC
+     - 1.16 pC
+     - 1.16 pC
+     - 250 pC
+     - startup, X
+   * - Calibration time, reset release to cal_done
+     - 4 corners, 3 bias points, 1 MHz
+     - 35 cycles
+     - 35 cycles
+     - 35 cycles
+     - 60 cycles
+     - startup, X with the controller in d_cosim
+   * - Quiescent current, idle after calibration (vdd, vddd, ibias, iref)
+     - tt (row); 4 corners, 3 bias points printed
+     - 60.86 uA
+     - 62.12 uA
+     - 63.15 uA
+     - 200 uA at tt
+     - startup, X
+   * - Electrode charge from the supply ramp to the first pulse
+     - 4 corners, 3 bias points
+     - 2.86 pC
+     - 3.08 pC
+     - 3.47 pC
+     - 250 pC
+     - startup, X
+   * - Phase margin of the regulated cascode, codes 1 and 63, 100 Ohm and
+       2 kOhm
+     - 4 corners
+     - 84.38 deg
+     - 85.01 deg
+     - 85.60 deg
+     - at least 50 deg
+     - stability, X
+   * - Model full-scale current against the transistors
+     - 4 corners, ibias_scale 0.9 and 1.1
+     - 0.018 %
+     - 0.020 %
+     - 0.023 %
+     - 1 %
+     - model, M against X
+
+The project's own rows, which hold rules of the design, are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 8 8 8 10 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench, netlist
+   * - Off state, discharge current against a perfect short, 0.2 V on the
+       electrode, worse polarity
+     - 4 corners
+     - 95.46 %
+     - 96.63 %
+     - 97.22 %
+     - at least 90 %
+     - offstate, X
+   * - Calibrated full scale under mismatch, static SAR search on
+       transistors
+     - tt, 30 mismatch samples
+     - -0.83 %
+     - +0.12 %
+     - +1.08 %
+     - +-2 % (stretch +-1 %, missed by one sample)
+     - calsearch, X
+   * - High-side overlap of P1 and P2 at 5 kOhm, worse direction
+     - 4 corners
+     - 4.12 ns
+     - 5.34 ns
+     - 7.61 ns
+     - 0 to 10 ns
+     - hbridge_timing, schematic
+   * - Low-side make-before-break at 500 Ohm, worse direction
+     - 4 corners
+     - 3.38 ns
+     - 4.48 ns
+     - 6.62 ns
+     - at least 0.5 ns
+     - hbridge_timing, schematic
+   * - Level shifter output with its input low while the supplies come up
+     - 4 corners, four supply orders, two loads
+     - 0.105 V
+     - 0.111 V
+     - 0.126 V
+     - 0.3 V
+     - levelup_power, schematic
+   * - Comparator decision offset, worse prior decision
+     - 4 corners
+     - -0.92 nA
+     - -0.68 nA
+     - +0.57 nA
+     - +-63 nA
+     - comparator_decide, schematic
+   * - Trim step deviation from the model's trim weights
+     - 4 corners
+     - 0.013 step
+     - 0.013 step
+     - 0.014 step
+     - 0.5 step
+     - model, X
+
+6. Calibration
+==============
+
+The untrimmed full scale follows the bias current and the process, from
+-9.15 % to +11.30 % over the corners and ibias_scale 0.9 to 1.1 (trim
+bench). The trim spans -24.2 % to +22.7 % of the reset value in 31 steps of
+about 1.5 %, so every untrimmed error of the specification's range lies
+inside it. The figure below shows the trim transfer at tt at the three bias
+points, with the code that calibration picks near 1.008 mA (23, 15 and 9).
+
+.. figure:: trim_transfer.png
+   :width: 90 %
+
+   Trim transfer, code 63, phase A into 1 kOhm (trim bench, tt, ibias_scale
+   0.9, 1.0 and 1.1, X).
+
+After calibration the full scale is within -0.24 % to +0.43 % of 1.008 mA
+without mismatch (startup bench, 12 runs). Under mismatch the static search
+on transistors gives -0.83 % to +1.08 % over 30 samples at tt (calsearch
+bench). The model's Monte Carlo run calibrates 1000 draws with the
+controller RTL (`make model-mc`, seed 20241, model at the tt parameters),
+drawing the trim units (1.41 % sigma), DAC units (0.43 %), replica ratio
+(0.27 %) and bias chain gain (0.71 %) from the 30-sample transistor rows and
+the comparator offset (4 nA sigma) from a hand estimate. Its results are
+given in the table below, beside the 30 transistor samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Calibrated error
+     - Model, 1000 draws
+     - Transistors, 30 samples
+   * - mean
+     - +0.002 %
+     - +0.121 %
+   * - sigma
+     - 0.504 %
+     - 0.510 %
+   * - worst
+     - +1.388 %
+     - +1.079 %
+   * - mean - 3 sigma to mean + 3 sigma
+     - -1.51 % to +1.52 %
+     -
+   * - draws beyond 1 %, beyond 2 %
+     - 35, 0
+     - 1, 0
+
+The 3-sigma spread of 1.52 % stays within the specification's 2 %, and the
+stretch limit of 1 % is exceeded by 3.5 % of the draws.
+
+.. figure:: cal_histogram.png
+   :width: 90 %
+
+   Calibrated full-scale error over 1000 mismatch draws (make model-mc, tt,
+   model).
+
+7. Linearity and compliance
+===========================
+
+DNL and endpoint INL against code over the 30 mismatch samples are shown
+below. The worst DNL is 0.095 LSB and the worst INL 0.054 LSB, at the
+binary transitions at codes 16, 32 and 48.
+
+.. figure:: dnl_inl.png
+   :width: 90 %
+
+   DNL and INL against code, 30 mismatch samples (dnl bench, tt, X; the
+   samples of make model-mc, which are those of the CI row).
+
+The current against load resistance at 3.0 V is shown below. The full
+scale into 100 Ohm is 1.0025 mA at tt and 1.0022 mA at slow, and the current
+falls 1 % at 2.65 kOhm at tt and 2.58 kOhm at slow, so the specification's
+2 kOhm leaves about 0.6 kOhm of margin, or 0.6 V of headroom at full scale.
+Phases A and B coincide, since the bridge's schematic is symmetric.
+
+.. figure:: load_current.png
+   :width: 90 %
+
+   Full-scale current against load resistance at 3.0 V, trim 15 (load_sweep
+   bench of plots/lewstim_plots.toml, tt and slow, X).
+
+8. Start-up and pulse
+=====================
+
+The start-up waveform at tt is shown below: supply ramp, reset release,
+calibration (trim 16, 8, 12, 14, 15 in 35 cycles), one 50 us per phase
+full-scale pulse into 1 kOhm and 1 uF, and idle. The full-scale error is
++0.30 % in both phases, the net charge 1.16 pC and the idle current
+62.1 uA. The narrow spikes at 14.5 us and 52.5 us, about 1 ns wide and
+about 1.5 pC each, come where the bridge leaves off for park1 at the start
+of calibration and of the pulse: e1 rises to vdd and the load charges the
+floating e2 node.
+
+.. figure:: startup.png
+   :width: 90 %
+
+   Start-up, calibration and one biphasic pulse (startup_trace bench of
+   plots/lewstim_plots.toml, which runs the startup deck and records the
+   trim bits, tt, ibias_scale 1.0, X).
+
+The startup bench took 305 to 459 s of CPU per run in that CI run (348 s at
+tt, ibias_scale 1.0), with 9576 to 10141 time points.
+
+9. Layout
+=========
+
+The output sink is drawn: lewstim_core and lewstim_ota, each by one
+klayout.db script under layout/ that places the kit's PCells. Both pass the
+kit's KLayout DRC with zero errors (density and antenna rules not run) and
+match their schematics in LVS (signoff/lewstim_sink.toml). The DAC, replica
+and reference-diode units sit in one common-centroid array inside a ring of
+dummies, and the trim units in their own array with end dummies. The unit
+sources return to vss over three TopMetal1 straps, 0.044 Ohm of shared
+resistance by hand calculation at typical sheet resistance (limit 0.25 Ohm),
+with the reference diode's source taken from the array. The drawn areas are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Cell
+     - Area
+     - Source
+   * - lewstim_core
+     - 88021 um2
+     - layout/lewstim_core.py
+   * - lewstim_ota
+     - 6549 um2
+     - layout/lewstim_ota.py, ABBA input pair
+   * - lewstim_ctrl
+     - 22709 um2 die, 13064 um2 core
+     - stock OpenROAD flow (flow/), 49 % utilisation
+
+The bridge, comparator and level shifters are not drawn yet. They are
+simulated from their schematics with estimated wire loads, which is why
+signoff labels the channel's rows "met on the schematic" although the sink
+in them is extracted.
+
+.. figure:: layout_core.png
+   :width: 90 %
+
+   lewstim_core, drawn by layout/lewstim_core.py (make layout; picture by
+   make plots).
+
+.. figure:: layout_ota.png
+   :width: 90 %
+
+   lewstim_ota, drawn by layout/lewstim_ota.py.
+
+10. Controller
+==============
+
+lewstim_ctrl is synthesised and placed and routed on sg13g2_stdcell by the
+kit's stock OpenROAD flow (flow/run.sh, 1 MHz, seed 7). It is timed after
+routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+one at a time, with the flow's extracted parasitics and a 5 % derate. The
+results of the ctrl_flow bench in the CI run of section 5 are given in the
+table below; the flow itself took 190 s of wall time on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - routing violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack, slow corner
+     - 9.637 ns
+     - at least 0
+   * - worst setup slack, fast corner
+     - 9.852 ns
+     - at least 0
+   * - worst hold slack, slow corner
+     - 0.311 ns
+     - at least 0
+   * - worst hold slack, fast corner
+     - 0.102 ns
+     - at least 0
+   * - fanout, slew and capacitance violations, both corners
+     - 0
+     -
+   * - controller testbench failures (ctrl_bench, model at tt parameters)
+     - 0 in 155 calibrations, 8 pulses and 10 resets
+     - 0
+   * - unknown outputs after reset (ctrl_reset)
+     - 0
+     - 0
+
+The worst setup path at both corners is the 10 ns bound on rst_n into its
+synchroniser. The worst path between registers has 496.3 ns of setup slack
+at the slow corner, set by the 500 ns input budget given to the core's
+inputs. The worst hold path is at the outputs at the fast corner, after the
+flow's repair step inserted 17 hold buffers. The controller has 366 cells
+(64 flip-flops, 21 clock buffers, 74 repair buffers and 207 logic cells)
+and 1897 fillers.
+
+The controller's testbench (tb/lewstim_ctrl_tb.sv, ctrl_bench bench) runs in
+Icarus around the channel model at its typical parameters. It calibrates
+from 143 bias points that sweep the SAR target over the whole trim
+range in quarter steps and past both rails, checks every comparator decision
+against the replica current, the search path, the hold before each release
+and the residue within half a step, runs pulses with amp and width at their
+ends, checks that requests before cal_done, during a pulse and with amp or
+width 0 are ignored, asserts reset in each of the ten controller states,
+and checks the bridge order with the discharge device only in off. The
+reset test (ctrl_reset bench) starts every input and state unknown and finds
+no unknown output after reset.
+
+.. figure:: layout_ctrl.png
+   :width: 80 %
+
+   lewstim_ctrl after the stock flow (make ctrl-flow, make ctrl-picture).
+
+11. Noise
+=========
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the comparator's input-referred noise is an estimate from
+.noise at the integration operating point: comparator enabled, reset switch
+open, latch precharged and the comparison node at vcm (comparator_noise
+bench of plots/lewstim_plots.toml, tt, schematic). The noise is referred to
+a current at the comparison node through the preamplifier's differential
+output. The figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Estimate
+   * - input noise current, 1 kHz to 500 kHz (one 1 us integration cycle)
+     - 0.097 nA rms
+   * - input noise density at 500 kHz
+     - 223 fA/rtHz
+   * - output noise from 1 kHz to 100 MHz, referred through the integrator
+     - 0.40 nA rms
+   * - reset switch kT/C on 2 pF, hand calculation
+     - about 0.09 nA
+
+Even the wide-band figure is under 1/2000 of one trim step at the replica
+(about 0.9 uA) and below the comparator's decision offset, so noise does not
+move the calibration.
+
+12. What was not run
+====================
+
+The following were not run, or were run only in part:
+
+* The bridge, comparator and level shifters are not drawn, so their rows are
+  on schematics with estimated wire loads.
+* The crossing corners (fast transistors at 3.0 V and 85 C, and each
+  transistor corner against the opposite passive corner) were run once on
+  the schematics outside CI (doc/crossings.rst); tt with wcs and bcs
+  passives was not run.
+* Mismatch runs are at tt only, 30 fixed-seed samples a row. The model's
+  Monte Carlo run uses a comparator offset sigma from a hand estimate,
+  since no mismatch row covers the comparator.
+* The offstate bench's operating points converge only through ngspice's
+  transient fallback.
+* The vss return's resistance is a hand calculation at typical sheet
+  resistance, since extraction is capacitance only.
+* DRC density and antenna rules were not run on the sink. The controller's
+  GDS was checked once with the kit's full KLayout rule set (density off)
+  outside CI, with zero errors; CI does not repeat it.
+* The startup bench takes 350 to 470 s of CPU per run, above the plan's
+  300 s.
+* The cal_mismatch_stretch row (1 % under mismatch, stretch) is missed by
+  one of 30 samples (+1.08 %).

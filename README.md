@@ -42,12 +42,12 @@ script under layout/.
 | lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock | schematic only |
 | lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch | schematic only |
 | lewstim_levelup, lewstim_leveldown | 1.2 V to vdd and vdd to 1.2 V shifters; levelup holds its output low while vddd is absent | schematic only |
-| lewstim_ctrl (rtl/) | calibration SAR and pulse sequencer, SystemVerilog | not yet through the flow |
+| lewstim_ctrl (rtl/) | calibration SAR and pulse sequencer, SystemVerilog | stock OpenROAD flow (flow/), 366 cells, die 150.7 x 150.7 um |
 
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 953001b, which ran `signoff run` on both configurations. The corners
+commit 3afae50, which ran `signoff run` on both configurations. The corners
 are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V,
 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30 fixed-seed
 samples at tt.
@@ -86,9 +86,12 @@ value over its runs.
 | bridge_make_before_break, low-side change (own row) | hbridge_timing | 4 corners | 0.5 ns | 3.38 ns (fast) | met |
 | levelup_powerup, shifter output with vddd absent or ramping (own row) | levelup_power | 4 corners | 0.3 V | 0.126 V (slow_cold) | met |
 | comparator_offset, decision offset (own row) | comparator_decide | 4 corners | within 63 nA | -0.92 nA (fast) | met |
-| model_agreement | model | | 1 % | | pending: no model yet |
-| ctrl_bench | | | 0 | | pending: the testbench has no real-number model around it yet |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | | | | pending: no flow script yet |
+| model_agreement, model full scale against the transistors | model | 4 corners, at ibias_scale 0.9 and 1.1 | 1 % | 0.023 % (fast) | met (same trim code on both sides at every point) |
+| model_trim_steps, trim step error from the model's weights (own row) | model | 4 corners | 0.5 step | 0.014 step (slow) | met |
+| ctrl_bench, controller testbench around the model | ctrl_bench (Icarus) | once | 0 | 0 (155 calibrations, 8 pulses, 10 resets) | met |
+| ctrl_route, routing violations | ctrl_flow | once | 0 | 0 | met |
+| ctrl_setup_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 9.637 ns (slow) | met |
+| ctrl_hold_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 0.102 ns (fast) | met |
 
 The drawn sink's configuration, signoff/lewstim_sink.toml, gave SIGNOFF PASS
 in the same run. Its rows are given in the table below.
@@ -100,19 +103,26 @@ in the same run. Its rows are given in the table below.
 | sink_stability, the two extracted cells with resistor loads | 84.3 to 85.6 deg over the four corners, limit 50 deg |
 | planted fault layout_switch_gate | caught by LVS |
 
-The channel's verdict was SIGNOFF OPEN: every failed item stands in
-signoff/pending. Both planted faults of the channel (unreset_busy,
-discharge_gate_parity) were caught.
+The channel's verdict was SIGNOFF PASS, the first for this configuration:
+every row was met, and the three planted faults of the channel
+(unreset_busy, discharge_gate_parity and trim_unit_length) were caught. The
+last is a trim unit drawn and entered at half its length, which bends the
+trim table; it reaches the model through its trim weights, and the row
+model_trim_steps fails at every corner. In that run signoff/pending held
+only the project's own row for the datasheet, which doc/datasheet.rst now
+closes, so the file is empty. The stretch row cal_mismatch_stretch is
+printed as missed and gates nothing.
 
 The startup bench prints its CPU time (cpu_s) and its accepted time points
-(timepoints). In that CI run its 12 runs took 348 to 469 s of CPU (422 s at
+(timepoints). In that CI run its 12 runs took 305 to 459 s of CPU (348 s at
 tt, ibias_scale 1.0) and 9576 to 10141 time points, with eight runs sharing
-the cores. Its time-out is 30 minutes. The whole CI run took 1487 s
-(25 minutes) of wall time on 8 cores. The plan's 300 s per run is not
-reached. The time floor is set by the analog clock's edges, about 30 time
-points per microsecond in the quiet phases, and by the Gear integration at
-reltol 1e-4 that the supply ramp and calibration need at fast (doc/failures.rst,
-sections 2.4 and 2.9).
+the cores. Its time-out is 30 minutes. The model bench took 85 to 104 s of
+CPU a corner and the controller's flow 190 s of wall time. The whole CI run
+took 1618 s (27 minutes) of wall time on 8 cores. The plan's 300 s per
+startup run is not reached. The time floor is set by the analog clock's
+edges, about 30 time points per microsecond in the quiet phases, and by the
+Gear integration at reltol 1e-4 that the supply ramp and calibration need
+at fast (doc/failures.rst, sections 2.4 and 2.9).
 
 The static calibration search and the startup bench were compared once
 outside CI at tt. calsearch without mismatch ends on trim code 15 with
@@ -129,19 +139,45 @@ calculation of the core's vss return uses typical sheet resistances only.
 `make` builds the controller's d_cosim library, the layouts and their
 extracted netlists, and runs the startup bench at the typical corner,
 printing its figures. `make test` is the test command that CI runs: the
-Python measurement tests (pytest), the controller's Icarus testbench and
-reset test, Verilator lint with a Yosys synthesis check, and the d_cosim
-build. `make layout` writes build/gds/lewstim_core.gds and
-build/gds/lewstim_ota.gds from the scripts under layout/, and `make
-extracted` runs Magic's extraction through `signoff extract` and merges the
-parallel fingers. `make crossings` runs each block's shortest bench at three
-crossing corners outside CI and writes build/crossings/table.md, which
-doc/crossings.rst records.
+Python measurement tests (pytest), the controller's Icarus testbench around
+the channel model and its reset test, Verilator lint with a Yosys synthesis
+check, and the d_cosim build. `make layout` writes
+build/gds/lewstim_core.gds and build/gds/lewstim_ota.gds from the scripts
+under layout/, and `make extracted` runs Magic's extraction through `signoff
+extract` and merges the parallel fingers. `make ctrl-flow` takes the
+controller through the kit's stock OpenROAD flow in build/flow and prints its
+routing violations and slacks, and `make ctrl-picture` draws
+doc/layout_ctrl.png from its GDS.
+
+Three targets run outside CI and record their results in the documents.
+`make crossings` runs each block's shortest bench at three crossing corners
+and writes build/crossings/table.md, which doc/crossings.rst records. `make
+model-mc` calibrates the channel model 1000 times under mismatch (about an
+hour of CPU for its 30-sample transistor rows the first time). `make plots`
+runs the plot benches and draws the datasheet's figures into doc/, with
+matplotlib from PyPI in a venv of its own under build/plots.
+
+A chip team instantiates the channel model, model/lewstim_channel.sv, in
+Icarus (`iverilog -g2012`) beside rtl/lewstim_ctrl.sv, and gives every
+simulation a parameter file with `+lewstim_params=FILE`: the committed
+model/lewstim_tt.params, or lewstim_CORNER.params from the model bench's
+run folder at another corner (`make model-params` rewrites the typical one).
+A missing or garbled file stops the run. The testbench drives vdd (V), ibias
+(A, 10 uA nominal), iref (A, 63 uA), rload (Ohm) and cload (F), and reads
+i_load, the current from e1 to e2; i_sink and i_replica can be read
+hierarchically. The model covers full scale from the bias, trim and DAC
+weights, the replica, the integrating comparator's offset and delay, the
+gate line's lag, the compliance knee, the bridge states and the off-state
+discharge. It leaves out power-up, the level shifters, the sink loop's
+switching transients (and so net charge), the bridge's overlap, comparator
+kickback and noise, quiescent current, and mismatch other than through the
+parameter file. model/README.md gives its equations and parameters.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE, the
 IHP SG13G2 kit under $PDK_ROOT, Python with the klayout module
-($PYTHON_EXE), Verilator, Icarus Verilog, Yosys, Python 3 and the sign-off
-command `signoff`. `signoff run signoff/lewstim.toml` and `signoff run
+($PYTHON_EXE), Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts ($FLOW_HOME), Python 3 and the sign-off command
+`signoff`. `signoff run signoff/lewstim.toml` and `signoff run
 signoff/lewstim_sink.toml` are the project's sign-off. The last line of each
 gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI
@@ -151,8 +187,8 @@ signoff/pending.
 
 ## 4. Documents
 
-doc/design_review.rst holds the review of the plan and of the first landing,
-with the test that covers each finding. doc/failures.rst records each design
-failure met, with its cause and fix. doc/crossings.rst holds the crossing
-corners' results. doc/layout_core.png and doc/layout_ota.png show the two
-layouts.
+doc/datasheet.rst is the channel's datasheet, with its figures in doc/.
+model/README.md describes the channel model. doc/design_review.rst holds the
+review of the plan and of the first landing, with the test that covers each
+finding. doc/failures.rst records each design failure met, with its cause
+and fix. doc/crossings.rst holds the crossing corners' results.

@@ -72,8 +72,8 @@ def column(table, name, length=None):
 
 # ---------------------------------------------------------------- static sweeps
 
-def dnl(currents):
-    """Endpoint DNL and INL in LSB, and the LSB unit against the mean unit, in uA."""
+def dnl_profile(currents):
+    """Endpoint DNL of each step and INL of each code, in LSB."""
     if len(currents) != CODES:
         raise DataError(f"{len(currents)} codes, not {CODES}")
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
@@ -81,6 +81,13 @@ def dnl(currents):
         raise DataError("full scale is not above code 0")
     steps = [(currents[k + 1] - currents[k]) / lsb - 1 for k in range(CODES - 1)]
     levels = [(currents[k] - currents[0]) / lsb - k for k in range(CODES)]
+    return steps, levels
+
+
+def dnl(currents):
+    """Endpoint DNL and INL in LSB, and the LSB unit against the mean unit, in uA."""
+    steps, levels = dnl_profile(currents)
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
     return {
         "dnl_lsb": max(abs(step) for step in steps),
         "inl_lsb": max(abs(level) for level in levels),
@@ -112,6 +119,15 @@ def worst(errors):
     if not errors:
         raise DataError("no values to pick from")
     return max(errors, key=abs)
+
+
+def spread(values):
+    """Mean, sample sigma and the value of largest magnitude."""
+    if len(values) < 2:
+        raise DataError("fewer than two values")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"mean": mean, "sigma": sigma, "worst": worst(values)}
 
 
 def compliance(phase_a_low, phase_a_high, phase_b_low, phase_b_high):

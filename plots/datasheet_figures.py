@@ -24,17 +24,6 @@ NOISY_DEVICES = ("x1.xmpa", "x1.xmpb", "x1.xmla", "x1.xmlb", "x1.xmpt", "x1.xrt"
 CAL_HEADER = ["draw", "trim", "half", "cal_error_pct"]
 
 
-# ---------------------------------------------------------------- DAC profile
-
-def dnl_profile(currents):
-    """Endpoint DNL of each step and INL of each code, in LSB."""
-    measure.dnl(currents)
-    lsb = (currents[-1] - currents[0]) / (measure.CODES - 1)
-    steps = [(currents[k + 1] - currents[k]) / lsb - 1 for k in range(measure.CODES - 1)]
-    levels = [(currents[k] - currents[0]) / lsb - k for k in range(measure.CODES)]
-    return steps, levels
-
-
 # ---------------------------------------------------------------- start-up trim code
 
 def trim_codes(bits, threshold):
@@ -208,15 +197,6 @@ def read_cal_errors(path):
     return errors
 
 
-def spread(values):
-    """Mean, sample sigma and the value of largest magnitude."""
-    if len(values) < 2:
-        raise DataError("fewer than two values")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return {"mean": mean, "sigma": sigma, "worst": measure.worst(values)}
-
-
 # ---------------------------------------------------------------- command line
 
 def main(arguments):
@@ -234,7 +214,7 @@ def main(arguments):
                 raise DataError("comparator_noise needs the device totals file")
             figures = comparator_noise(measure.read_table(path), arguments[2])
         else:
-            stats = spread(read_cal_errors(path))
+            stats = measure.spread(read_cal_errors(path))
             figures = {f"cal_error_{name}_pct": value for name, value in stats.items()}
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -206,7 +206,7 @@ def plot_dnl(out, path):
     worst_dnl, worst_inl = 0.0, 0.0
     for folder in folders:
         currents = measure.column(measure.read_table(require(os.path.join(folder, "dnl.txt"))), "iout", measure.CODES)
-        steps, levels = figures.dnl_profile(currents)
+        steps, levels = measure.dnl_profile(currents)
         sample = measure.dnl(currents)
         worst_dnl, worst_inl = max(worst_dnl, sample["dnl_lsb"]), max(worst_inl, sample["inl_lsb"])
         dnl_axis.plot(range(1, measure.CODES), steps, linewidth=0.6, alpha=0.6)
@@ -303,7 +303,7 @@ def plot_load(out, path):
 
 def plot_histogram(csv_path, path):
     errors = figures.read_cal_errors(csv_path)
-    stats = figures.spread(errors)
+    stats = measure.spread(errors)
     figure, axis = new_figure()
     axis.hist(errors, bins=40, color="tab:blue", alpha=0.8)
     axis.set_ylim(0, axis.get_ylim()[1] * 1.3)

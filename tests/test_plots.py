@@ -25,13 +25,13 @@ BOLTZMANN = 1.380649e-23
 # ---------------------------------------------------------------- DNL profile
 
 def test_profile_of_an_ideal_dac_is_zero():
-    steps, levels = figures.dnl_profile([k * 16e-6 for k in range(64)])
+    steps, levels = measure.dnl_profile([k * 16e-6 for k in range(64)])
     assert max(abs(value) for value in steps + levels) == pytest.approx(0, abs=1e-9)
 
 
 def test_profile_places_a_wide_msb_step_and_agrees_with_measure():
     currents = [k * 16e-6 + (0.4 * 16e-6 if k >= 32 else 0) for k in range(64)]
-    steps, levels = figures.dnl_profile(currents)
+    steps, levels = measure.dnl_profile(currents)
     lsb = currents[-1] / 63
     assert steps[31] == pytest.approx(1.4 * 16e-6 / lsb - 1)
     assert steps[31] > 0.35 and all(value < 0 for k, value in enumerate(steps) if k != 31)
@@ -42,7 +42,7 @@ def test_profile_places_a_wide_msb_step_and_agrees_with_measure():
 
 def test_profile_refuses_a_short_sweep():
     with pytest.raises(DataError):
-        figures.dnl_profile([k * 16e-6 for k in range(63)])
+        measure.dnl_profile([k * 16e-6 for k in range(63)])
 
 
 # ---------------------------------------------------------------- trim code
@@ -215,16 +215,16 @@ def test_noise_command_line_fails_on_missing_input(tmp_path):
 def test_cal_errors_known_spread():
     errors = figures.read_cal_errors(os.path.join(CASES, "plots_cal_error.csv"))
     assert len(errors) == 8
-    stats = figures.spread(errors)
+    stats = measure.spread(errors)
     assert stats["mean"] == pytest.approx(-0.0125)
     assert stats["sigma"] == pytest.approx(0.442194, rel=1e-5)
     assert stats["worst"] == pytest.approx(-0.9)
 
 
 def test_spread_worst_keeps_sign_in_both_orders():
-    assert figures.spread([0.5, -1.5, 0.2])["worst"] == -1.5
-    assert figures.spread([-1.5, 0.5, 0.2])["worst"] == -1.5
-    assert figures.spread([1.7, -1.5])["worst"] == 1.7
+    assert measure.spread([0.5, -1.5, 0.2])["worst"] == -1.5
+    assert measure.spread([-1.5, 0.5, 0.2])["worst"] == -1.5
+    assert measure.spread([1.7, -1.5])["worst"] == 1.7
 
 
 def test_cal_errors_refuse_missing_or_garbled_tables(tmp_path):

@@ -7,14 +7,14 @@ Xota   vdd 0 vxref x cg ib_ota se lewstim_ota
 set wr_singlescale
 set wr_vecnames
 
-* trim nearest 1.008 mA, phase A into 100 Ohm
+* trim nearest 1.008 mA, phase A into 100 Ohm, swept in sixteenths
 alter rload = 100
-dc vtrim 0 31 1
+dc vtrim 0 31 0.0625
 let miss = abs(i(vmeter) - 1.008e-3)
 let best = vector(2)
 let k = 1
 while k < 32
-  if miss[k] < miss[best[0]]
+  if miss[16*k] < miss[16*best[0]]
     let best[0] = k
   end
   let k = k + 1

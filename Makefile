@@ -37,8 +37,18 @@ startup: cosim extracted
 
 test: pytest ctrl-test lint cosim
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# The tests bring their own venv, so a fresh clone needs only python3. CI puts
+# its bin first on PATH, where sign-off's measurement scripts find numpy too.
+TEST_VENV     := $(BUILD)/test/venv
+TEST_PACKAGES := pytest==9.2.0 numpy==2.4.6
+
+pytest: $(TEST_VENV)/.installed
+	$(TEST_VENV)/bin/python -m pytest -q tests
+
+$(TEST_VENV)/.installed:
+	python3 -m venv $(TEST_VENV)
+	$(TEST_VENV)/bin/pip install -q $(TEST_PACKAGES)
+	touch $@
 
 signoff: cosim extracted
 	signoff run $(CONFIG)

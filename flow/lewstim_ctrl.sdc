@@ -17,7 +17,7 @@ set_timing_derate -late  1.05
 # ---------------------------------------------------------------- drivers and loads
 # The core's ports are assumed to be driven by sg13g2_buf_4. cmp comes from
 # the level-down shifter, whose output stage is a minimum inverter.
-set core_inputs [get_ports {pulse width[*] amp[*]}]
+set core_inputs [get_ports {pulse width[*] amp[*] hv}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $core_inputs
@@ -32,7 +32,7 @@ set_max_fanout 8 [current_design]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# pulse, width and amp come from the implant's digital core on this clock.
+# pulse, width, amp and hv come from the implant's digital core on this clock.
 # Its registers and logic are given half the period, and a short path
 # there may change them right at the edge.
 set_input_delay {*}$outside -max 500.0 $core_inputs

@@ -9,7 +9,10 @@ module lewstim_ctrl #(
     parameter int STROBE_CYCLES    = 1,
     parameter int ENTRY_CYCLES     = 5,
     parameter int SWAP_CYCLES      = 1,
-    parameter int TAIL_CYCLES      = 2
+    parameter int TAIL_CYCLES      = 2,
+    parameter int BYPASS_CYCLES    = 1,
+    parameter int WARMUP_CYCLES    = 8,
+    parameter int EXIT_CYCLES      = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,6 +20,7 @@ module lewstim_ctrl #(
     input  logic [7:0] width,
     input  logic [5:0] amp,
     input  logic       cmp,
+    input  logic       hv,
     output logic [4:0] trim,
     output logic       half,
     output logic       cal_active,
@@ -30,7 +34,10 @@ module lewstim_ctrl #(
     output logic       n2,
     output logic       dis,
     output logic       cal_done,
-    output logic       busy
+    output logic       busy,
+    output logic       hv_en,
+    output logic       byp,
+    output logic       pump_en
 );
 
   // ------------------------------------------------------------------------------
@@ -47,7 +54,10 @@ module lewstim_ctrl #(
     PHASE_A,
     SWAP,
     PHASE_B,
-    TAIL
+    TAIL,
+    HV_BYPASS,
+    HV_WARMUP,
+    HV_EXIT
   } state_t;
 
   localparam logic [5:0] FULL_SCALE = 6'd63;
@@ -88,6 +98,7 @@ module lewstim_ctrl #(
   logic [4:0] trim_next;
   logic [5:0] amp_held, amp_next;
   logic [7:0] width_held, width_next;
+  logic       hv_held, hv_next;
   logic       done_next;
 
   wire expired = (count == 8'd0);
@@ -99,6 +110,7 @@ module lewstim_ctrl #(
     trim_next  = trim;
     amp_next   = amp_held;
     width_next = width_held;
+    hv_next    = hv_held;
     done_next  = cal_done;
 
     case (state)
@@ -107,10 +119,18 @@ module lewstim_ctrl #(
           state_next = CAL_SETTLE;
           count_next = 8'(SETTLE_CYCLES - 1);
         end else if (accept) begin
-          state_next = ENTRY;
-          count_next = 8'(ENTRY_CYCLES - 1);
           amp_next   = amp;
           width_next = width;
+          hv_next    = hv;
+          // hv is read only here, so a pulse keeps its mode to the end and
+          // the supply returns to normal mode between pulses.
+          if (hv) begin
+            state_next = HV_BYPASS;
+            count_next = 8'(BYPASS_CYCLES - 1);
+          end else begin
+            state_next = ENTRY;
+            count_next = 8'(ENTRY_CYCLES - 1);
+          end
         end
 
       // calibration
@@ -149,6 +169,19 @@ module lewstim_ctrl #(
           end
         end
 
+      // HV entry: bypass off, then vsw and pump, then warm-up
+      HV_BYPASS:
+        if (expired) begin
+          state_next = HV_WARMUP;
+          count_next = 8'(WARMUP_CYCLES - 1);
+        end
+
+      HV_WARMUP:
+        if (expired) begin
+          state_next = ENTRY;
+          count_next = 8'(ENTRY_CYCLES - 1);
+        end
+
       // pulse
       ENTRY:
         if (expired) begin
@@ -175,6 +208,15 @@ module lewstim_ctrl #(
         end
 
       TAIL:
+        if (expired && hv_held) begin
+          state_next = HV_EXIT;
+          count_next = 8'(EXIT_CYCLES - 1);
+        end else if (expired) begin
+          state_next = OFF;
+        end
+
+      // HV exit: pump off and bypass on, then vsw off
+      HV_EXIT:
         if (expired) state_next = OFF;
 
       default: state_next = OFF;
@@ -189,8 +231,16 @@ module lewstim_ctrl #(
   // level shifters never see a decoding glitch.
   wire calibrating = (state_next == CAL_SETTLE) | (state_next == SAR_HOLD) |
                      (state_next == SAR_INTEGRATE) | (state_next == SAR_STROBE);
-  wire pulsing     = (state_next == ENTRY) | (state_next == PHASE_A) | (state_next == SWAP) |
+  wire bridging    = (state_next == ENTRY) | (state_next == PHASE_A) | (state_next == SWAP) |
                      (state_next == PHASE_B) | (state_next == TAIL);
+
+  // The bypass opens a cycle before vsw and the pump start, and closes with
+  // the pump stopping, four cycles before vsw is released.
+  wire pumping     = (state_next == HV_WARMUP) | (bridging & hv_next);
+  wire boosted     = pumping | (state_next == HV_EXIT);
+
+  // busy covers the HV entry and exit as well, since requests are ignored there.
+  wire pulsing     = bridging | boosted | (state_next == HV_BYPASS);
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -199,10 +249,12 @@ module lewstim_ctrl #(
       trial      <= TRIM_RESET;
       amp_held   <= 6'd0;
       width_held <= 8'd0;
+      hv_held    <= 1'b0;
       trim       <= TRIM_RESET;
       half       <= 1'b0;
       cal_done   <= 1'b0;
       cal_active <= 1'b0;
+      {hv_en, byp, pump_en} <= 3'b010;
       cmp_rst    <= 1'b0;
       cmp_clk    <= 1'b0;
       code       <= 6'd0;
@@ -214,21 +266,26 @@ module lewstim_ctrl #(
       trial      <= trial_next;
       amp_held   <= amp_next;
       width_held <= width_next;
+      hv_held    <= hv_next;
       trim       <= trim_next;
       half       <= done_next;
       cal_done   <= done_next;
       cal_active <= calibrating;
       cmp_rst    <= (state_next == CAL_SETTLE) | (state_next == SAR_HOLD);
       cmp_clk    <= (state_next == SAR_STROBE);
-      code       <= calibrating ? FULL_SCALE : pulsing ? amp_next : 6'd0;
+      code       <= calibrating ? FULL_SCALE : bridging ? amp_next : 6'd0;
       busy       <= pulsing;
+      hv_en      <= boosted;
+      byp        <= ~pumping & (state_next != HV_BYPASS);
+      pump_en    <= pumping;
 
       // bridge: p1 p2 n1 n2 dis sink_en
       case (state_next)
         PHASE_A: {p1, p2, n1, n2, dis, sink_en} <= 6'b1001_01;
         SWAP:    {p1, p2, n1, n2, dis, sink_en} <= 6'b0101_01;
         PHASE_B: {p1, p2, n1, n2, dis, sink_en} <= 6'b0110_01;
-        OFF:     {p1, p2, n1, n2, dis, sink_en} <= 6'b0011_10;
+        OFF, HV_BYPASS, HV_WARMUP, HV_EXIT:
+                 {p1, p2, n1, n2, dis, sink_en} <= 6'b0011_10;
         default: {p1, p2, n1, n2, dis, sink_en} <= 6'b1010_01;
       endcase
     end

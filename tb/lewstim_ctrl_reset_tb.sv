@@ -21,11 +21,13 @@ module lewstim_ctrl_reset_tb;
   logic [7:0] width;
   logic [5:0] amp;
   logic       cmp;
+  logic       hv;
 
   logic [4:0] trim;
   logic       half, cal_active, cmp_rst, cmp_clk;
   logic [5:0] code;
   logic       sink_en, p1, p2, n1, n2, dis, cal_done, busy;
+  logic       hv_en, byp, pump_en;
 
   lewstim_ctrl dut (
       .clk        (clk),
@@ -34,6 +36,7 @@ module lewstim_ctrl_reset_tb;
       .width      (width),
       .amp        (amp),
       .cmp        (cmp),
+      .hv         (hv),
       .trim       (trim),
       .half       (half),
       .cal_active (cal_active),
@@ -47,20 +50,24 @@ module lewstim_ctrl_reset_tb;
       .n2         (n2),
       .dis        (dis),
       .cal_done   (cal_done),
-      .busy       (busy)
+      .busy       (busy),
+      .hv_en      (hv_en),
+      .byp        (byp),
+      .pump_en    (pump_en)
   );
 
-  wire [22:0] outputs = {trim, half, cal_active, cmp_rst, cmp_clk, code, sink_en,
-                         p1, p2, n1, n2, dis, cal_done, busy};
+  wire [25:0] outputs = {trim, half, cal_active, cmp_rst, cmp_clk, code, sink_en,
+                         p1, p2, n1, n2, dis, cal_done, busy, hv_en, byp, pump_en};
 
-  // trim 16, bridge off, everything else low
-  localparam logic [22:0] RESET_VALUE = {5'd16, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0, 1'b0,
-                                         1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  // trim 16, bridge off, normal mode (bypass on), everything else low
+  localparam logic [25:0] RESET_VALUE = {5'd16, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0, 1'b0,
+                                         1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0,
+                                         1'b0, 1'b1, 1'b0};
 
-  function automatic int unknown_bits(input logic [22:0] value);
+  function automatic int unknown_bits(input logic [25:0] value);
     int count;
     count = 0;
-    for (int i = 0; i < 23; i++)
+    for (int i = 0; i < 26; i++)
       if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
@@ -97,6 +104,7 @@ module lewstim_ctrl_reset_tb;
     width = 8'd10;
     amp   = 6'd63;
     cmp   = 1'b0;
+    hv    = 1'b1;
     #(0.3 * TCLK) rst_n = 1'b1;
     repeat (AFTER_CYCLES) begin
       @(negedge clk);
@@ -107,9 +115,9 @@ module lewstim_ctrl_reset_tb;
       $display("no cal_done within %0d cycles of release", AFTER_CYCLES);
     end
 
-    // one pulse after calibration
+    // one HV pulse after calibration
     pulse = 1'b1;
-    repeat (40) begin
+    repeat (60) begin
       @(negedge clk);
       unknown_outputs += unknown_bits(outputs);
     end

@@ -22,7 +22,9 @@ module lewstim_ctrl_tb;
   localparam int  CAL_LIMIT = 40;       // cycles, reset release to cal_done
   localparam int  HOLD      = 2;        // cycles, trim change to release of the comparison node
   localparam int  QUIET     = 20;       // cycles watched after an ignored request
-  localparam int  TIMEOUT   = 600;      // cycles, longest pulse is 519
+  localparam int  TIMEOUT   = 600;      // cycles, longest pulse is 531 in HV mode
+  localparam int  WARMUP    = 8;        // cycles, pump start to park1
+  localparam int  EXIT      = 4;        // cycles, pump off to hv_en off
 
   // bridge states
   localparam int OFF   = 0;
@@ -43,6 +45,16 @@ module lewstim_ctrl_tb;
   localparam int S_SWAP      = 7;
   localparam int S_PHASE_B   = 8;
   localparam int S_TAIL      = 9;
+  localparam int S_HV_BYPASS = 10;
+  localparam int S_HV_WARMUP = 11;
+  localparam int S_HV_EXIT   = 12;
+
+  // supply modes, from hv_en, byp and pump_en
+  localparam int NORMAL     = 0;
+  localparam int BYPASS_OFF = 1;
+  localparam int PUMPING    = 2;
+  localparam int DRAINING   = 3;
+  localparam int MIXED      = 4;
 
   // ------------------------------------------------------------------------------
   // Controller and channel
@@ -53,12 +65,14 @@ module lewstim_ctrl_tb;
   logic       pulse = 1'b0;
   logic [7:0] width = 8'd0;
   logic [5:0] amp   = 6'd0;
+  logic       hv    = 1'b0;
   logic       cmp;
 
   logic [4:0] trim;
   logic       half, cal_active, cmp_rst, cmp_clk;
   logic [5:0] code;
   logic       sink_en, p1, p2, n1, n2, dis, cal_done, busy;
+  logic       hv_en, byp, pump_en;
 
   real ibias  = IBIAS;
   real i_load;
@@ -70,6 +84,7 @@ module lewstim_ctrl_tb;
       .width      (width),
       .amp        (amp),
       .cmp        (cmp),
+      .hv         (hv),
       .trim       (trim),
       .half       (half),
       .cal_active (cal_active),
@@ -83,7 +98,10 @@ module lewstim_ctrl_tb;
       .n2         (n2),
       .dis        (dis),
       .cal_done   (cal_done),
-      .busy       (busy)
+      .busy       (busy),
+      .hv_en      (hv_en),
+      .byp        (byp),
+      .pump_en    (pump_en)
   );
 
   lewstim_channel chan (
@@ -159,6 +177,7 @@ module lewstim_ctrl_tb;
   int  cal_worst     = 0;
   real residue_worst = 0.0;
   int  pulses_run    = 0;
+  int  hv_pulses_run = 0;
   int  resets        = 0;
   bit  armed         = 1'b0;
 
@@ -188,6 +207,26 @@ module lewstim_ctrl_tb;
       PARK2:   return "park2";
       B:       return "B";
       default: return "illegal";
+    endcase
+  endfunction
+
+  function automatic int mode();
+    case ({hv_en, byp, pump_en})
+      3'b010:  return NORMAL;
+      3'b000:  return BYPASS_OFF;
+      3'b101:  return PUMPING;
+      3'b110:  return DRAINING;
+      default: return MIXED;
+    endcase
+  endfunction
+
+  function automatic string mode_name(input int value);
+    case (value)
+      NORMAL:     return "normal";
+      BYPASS_OFF: return "bypass off";
+      PUMPING:    return "pumping";
+      DRAINING:   return "draining";
+      default:    return "mixed";
     endcase
   endfunction
 
@@ -273,8 +312,55 @@ module lewstim_ctrl_tb;
     if (armed && cal_done) begin
       if (cal_active | cmp_rst | cmp_clk) fail("comparator request after cal_done");
       if (half !== 1'b1) fail("half unit off after cal_done");
-      if (busy !== (bridge() != OFF)) fail("busy does not match the bridge");
+      if (busy !== (bridge() != OFF || mode() != NORMAL)) fail("busy does not match the bridge and mode");
     end
+
+  // ------------------------------------------------------------------------------
+  // Supply mode
+  // ------------------------------------------------------------------------------
+
+  // The mode outputs may only step normal, bypass off, pumping, draining and
+  // back to normal, or jump to normal while reset is asserted. A skew between
+  // two of them shows as a mixed state or a skipped step. The bridge may
+  // only conduct in normal mode or with the pump running.
+  int mode_last = NORMAL;
+
+  always @(hv_en or byp or pump_en or rst_n)
+    if (armed) begin
+      #0.001;
+      if (mode() == MIXED)
+        fail($sformatf("mode outputs hv_en byp pump_en at %b", {hv_en, byp, pump_en}));
+      else if (mode() != mode_last) begin
+        if (!((mode_last == NORMAL && mode() == BYPASS_OFF) || (mode_last == BYPASS_OFF && mode() == PUMPING) ||
+              (mode_last == PUMPING && mode() == DRAINING) || (mode_last == DRAINING && mode() == NORMAL) ||
+              (rst_n !== 1'b1 && mode() == NORMAL)))
+          fail($sformatf("mode step from %s to %s", mode_name(mode_last), mode_name(mode())));
+        mode_last = mode();
+      end
+    end
+
+  always @(negedge clk)
+    if (armed) begin
+      if (bridge() != OFF && mode() != NORMAL && mode() != PUMPING)
+        fail($sformatf("bridge in %s while %s", name(bridge()), mode_name(mode())));
+      if ((cal_active || !cal_done) && mode() != NORMAL)
+        fail($sformatf("calibration while %s", mode_name(mode())));
+    end
+
+  // Requests counted by the state that saw them, so a case can check that
+  // its request landed where it meant it to.
+  int requests_in[0:15];
+
+  initial foreach (requests_in[i]) requests_in[i] = 0;
+
+  always @(posedge clk)
+    if (armed && rst_n === 1'b1 && dut.request === 1'b1) requests_in[dut.state]++;
+
+  // dis falls only when the bridge leaves off for park1
+  real t_request = 0.0;
+  real t_park1   = 0.0;
+
+  always @(negedge dis) t_park1 = $realtime;
 
   // ------------------------------------------------------------------------------
   // Calibration
@@ -312,6 +398,7 @@ module lewstim_ctrl_tb;
       if (early && cycles == 20) pulse = 1'b1;
       if (early && !hold && cycles == 23) pulse = 1'b0;
       if (busy !== 1'b0) fail("busy during calibration");
+      if (mode() != NORMAL) fail($sformatf("calibration while %s", mode_name(mode())));
       #1;
     end
     calibrations++;
@@ -325,7 +412,7 @@ module lewstim_ctrl_tb;
       expect_quiet("request released after calibration");
     end else begin
       @(negedge clk);
-      if (bridge() != OFF || code !== 6'd0) fail("bridge not off after calibration");
+      if (bridge() != OFF || code !== 6'd0 || mode() != NORMAL) fail("bridge not off or not in normal mode after calibration");
     end
   endtask
 
@@ -375,14 +462,31 @@ module lewstim_ctrl_tb;
     width = cycles;
     @(negedge clk);
     #(0.137 * TCLK) pulse = 1'b1;
+    t_request = $realtime;
     pulse <= #(3.0 * TCLK) 1'b0;
+  endtask
+
+  // Raise pulse for three cycles as soon as the controller is in state.
+  task automatic request_in(input int state, input string label);
+    int seen, waited;
+    seen = requests_in[state];
+    waited = 0;
+    while (dut.state != state && waited < TIMEOUT) begin
+      @(negedge clk);
+      waited++;
+    end
+    #(0.137 * TCLK) pulse = 1'b1;
+    repeat (3) @(negedge clk);
+    pulse = 1'b0;
+    repeat (2) @(negedge clk);
+    if (requests_in[state] == seen) fail($sformatf("no request reached the controller in %s", label));
   endtask
 
   task automatic expect_quiet(input string reason);
     repeat (QUIET) begin
       @(negedge clk);
-      if (bridge() != OFF || busy !== 1'b0 || code !== 6'd0) begin
-        fail($sformatf("bridge left off after %s", reason));
+      if (bridge() != OFF || busy !== 1'b0 || code !== 6'd0 || mode() != NORMAL) begin
+        fail($sformatf("bridge or mode left off after %s", reason));
         return;
       end
     end
@@ -401,35 +505,68 @@ module lewstim_ctrl_tb;
       fail($sformatf("sink current %0.3f uA at amp %0d", chan.i_sink * 1e6, amplitude));
   endtask
 
-  // Record the bridge as runs of states sampled mid-cycle and compare with
-  // off, park1 5, A width, park2 1, B width, park1 2, off.
-  task automatic expect_pulse(input logic [5:0] amplitude, input int cycles);
-    int  state_run[0:7];
-    int  length_run[0:7];
-    int  runs, waited, state;
-    real charge;
+  // Record the bridge and the mode as runs sampled mid-cycle. A normal pulse
+  // is park1 5, A width, park2 1, B width, park1 2; an HV pulse wraps it in
+  // bypass off 1 and pumping WARMUP with the bridge off, pumping through the
+  // pulse, and draining EXIT with the bridge off.
+  task automatic expect_pulse(input logic [5:0] amplitude, input int cycles, input bit boosted = 1'b0);
+    int  state_run[0:15];
+    int  mode_run[0:15];
+    int  length_run[0:15];
+    int  want_state[0:15];
+    int  want_mode[0:15];
+    int  want_length[0:15];
+    int  runs, wanted, waited, state, now;
+    bit  wrong;
+    real charge, latency;
+
+    wanted = 0;
+    if (boosted) begin
+      want_state[0] = OFF;   want_mode[0] = BYPASS_OFF; want_length[0] = 1;
+      want_state[1] = OFF;   want_mode[1] = PUMPING;    want_length[1] = WARMUP;
+      wanted = 2;
+    end
+    want_state[wanted+0] = PARK1; want_length[wanted+0] = 5;
+    want_state[wanted+1] = A;     want_length[wanted+1] = cycles;
+    want_state[wanted+2] = PARK2; want_length[wanted+2] = 1;
+    want_state[wanted+3] = B;     want_length[wanted+3] = cycles;
+    want_state[wanted+4] = PARK1; want_length[wanted+4] = 2;
+    for (int i = wanted; i < wanted + 5; i++) want_mode[i] = boosted ? PUMPING : NORMAL;
+    wanted += 5;
+    if (boosted) begin
+      want_state[wanted] = OFF; want_mode[wanted] = DRAINING; want_length[wanted] = EXIT;
+      wanted++;
+    end
 
     waited = 0;
-    while (bridge() == OFF && waited < 10) begin
+    while (bridge() == OFF && mode() == NORMAL && waited < 12) begin
       @(negedge clk);
       waited++;
     end
-    if (bridge() == OFF) begin
+    if (bridge() == OFF && mode() == NORMAL) begin
       fail($sformatf("width %0d pulse never started", cycles));
       return;
     end
 
     runs   = 0;
     charge = 0.0;
-    while (bridge() != OFF && waited < TIMEOUT) begin
+    while ((bridge() != OFF || mode() != NORMAL) && waited < TIMEOUT) begin
       state = bridge();
-      if (code !== amplitude) fail($sformatf("code %0d in %s, expected %0d", code, name(state), amplitude));
-      if (busy !== 1'b1) fail($sformatf("busy low in %s", name(state)));
-      check_load(state, amplitude);
-      charge += i_load * TCLK * 1e-9;
-      if (runs > 0 && state_run[runs-1] == state) length_run[runs-1]++;
-      else if (runs < 8) begin
+      now   = mode();
+      if (state != OFF && code !== amplitude)
+        fail($sformatf("code %0d in %s, expected %0d", code, name(state), amplitude));
+      if (state == OFF && code !== 6'd0)
+        fail($sformatf("code %0d with the bridge off while %s", code, mode_name(now)));
+      if (busy !== 1'b1) fail($sformatf("busy low in %s while %s", name(state), mode_name(now)));
+      // Off shorts the electrode, so charge counts from park1 to park1 only.
+      if (state != OFF) begin
+        check_load(state, amplitude);
+        charge += i_load * TCLK * 1e-9;
+      end
+      if (runs > 0 && state_run[runs-1] == state && mode_run[runs-1] == now) length_run[runs-1]++;
+      else if (runs < 16) begin
         state_run[runs]  = state;
+        mode_run[runs]   = now;
         length_run[runs] = 1;
         runs++;
       end
@@ -437,20 +574,26 @@ module lewstim_ctrl_tb;
       waited++;
     end
     pulses_run++;
+    if (boosted) hv_pulses_run++;
 
-    if (runs != 5 || state_run[0] != PARK1 || state_run[1] != A || state_run[2] != PARK2 ||
-        state_run[3] != B || state_run[4] != PARK1) begin
-      fail($sformatf("width %0d pulse took %0d runs, wrong state order", cycles, runs));
-      for (int i = 0; i < runs && i < 8; i++)
-        $display("        %-7s %0d", name(state_run[i]), length_run[i]);
+    wrong = (runs != wanted);
+    for (int i = 0; i < runs && i < wanted; i++)
+      if (state_run[i] != want_state[i] || mode_run[i] != want_mode[i] || length_run[i] != want_length[i])
+        wrong = 1'b1;
+    if (wrong) begin
+      if (boosted) fail($sformatf("HV width %0d pulse: wrong order or length", cycles));
+      else         fail($sformatf("normal width %0d pulse: wrong order or length", cycles));
+      for (int i = 0; i < runs && i < 16; i++)
+        $display("        %-7s %-10s %0d", name(state_run[i]), mode_name(mode_run[i]), length_run[i]);
       return;
     end
-    if (length_run[0] != 5) fail($sformatf("park1 entry %0d cycles", length_run[0]));
-    if (length_run[1] != cycles) fail($sformatf("phase A %0d cycles, width %0d", length_run[1], cycles));
-    if (length_run[2] != 1) fail($sformatf("park2 %0d cycles", length_run[2]));
-    if (length_run[3] != cycles) fail($sformatf("phase B %0d cycles, width %0d", length_run[3], cycles));
-    if (length_run[4] != 2) fail($sformatf("park1 tail %0d cycles", length_run[4]));
-    if (length_run[1] != length_run[3]) fail("unequal phases");
+
+    // pulse rises 0.137 cycles after a negative edge: two synchroniser
+    // edges, then the accepting edge
+    latency = (2.5 - 0.137 + (boosted ? 1 + WARMUP : 0)) * TCLK;
+    if (t_park1 - t_request > latency + 1.0 || t_park1 - t_request < latency - 1.0)
+      fail($sformatf("park1 %0.1f cycles after the request, expected %0.1f",
+                     (t_park1 - t_request) / TCLK, latency / TCLK));
     if (busy !== 1'b0 || code !== 6'd0) fail("busy or code left on after the pulse");
     if (charge > 1e-12 || charge < -1e-12)
       fail($sformatf("net charge %0.3f pC after a width %0d pulse", charge * 1e12, cycles));
@@ -470,6 +613,17 @@ module lewstim_ctrl_tb;
     repeat (extra) @(negedge clk);
   endtask
 
+  // Last change of hv_en, byp and pump_en. Outputs change on clock edges,
+  // and reset is asserted 0.41 cycles after one.
+  real t_reset = 0.0;
+  real t_mode[0:2];
+
+  initial foreach (t_mode[i]) t_mode[i] = 0.0;
+
+  always @(hv_en)   t_mode[0] = $realtime;
+  always @(byp)     t_mode[1] = $realtime;
+  always @(pump_en) t_mode[2] = $realtime;
+
   // Reset asserted off the clock edge must reach the reset outputs at once,
   // hold them while rst_n is low, and end in a new calibration.
   task automatic reset_in(input int state, input string label);
@@ -485,15 +639,22 @@ module lewstim_ctrl_tb;
     end
 
     #(0.41 * TCLK) rst_n = 1'b0;
+    t_reset = $realtime;
     #1;
     resets++;
     if (bridge() != OFF || code !== 6'd0 || busy !== 1'b0 || cal_done !== 1'b0 ||
         trim !== 5'd16 || half !== 1'b0 || cal_active !== 1'b0 || cmp_rst !== 1'b0 ||
         cmp_clk !== 1'b0)
       fail($sformatf("outputs not in the reset state after reset in %s", label));
+    if (mode() != NORMAL)
+      fail($sformatf("%s, not normal mode, after reset in %s", mode_name(mode()), label));
+    foreach (t_mode[i])
+      if (t_mode[i] > t_reset - 0.5 * TCLK && t_mode[i] != t_reset)
+        fail($sformatf("mode output %0d changed %0.3f ns after reset in %s", i, t_mode[i] - t_reset, label));
     repeat (2) begin
       @(negedge clk);
-      if (bridge() != OFF || cal_done !== 1'b0) fail($sformatf("reset state left while reset is held, %s", label));
+      if (bridge() != OFF || cal_done !== 1'b0 || mode() != NORMAL)
+        fail($sformatf("reset state left while reset is held, %s", label));
     end
     calibrate(IBIAS, 1'b0, 1'b0);
   endtask
@@ -560,6 +721,56 @@ module lewstim_ctrl_tb;
     request(6'd63, 8'd0);
     expect_quiet("a request with width 0");
 
+    // HV pulses, widths at their ends, and normal pulses between them
+    hv = 1'b1;
+    request(6'd63, 8'd20);
+    expect_pulse(6'd63, 20, 1'b1);
+    request(6'd1, 8'd1);
+    expect_pulse(6'd1, 1, 1'b1);
+    request(6'd63, 8'd255);
+    expect_pulse(6'd63, 255, 1'b1);
+    hv = 1'b0;
+    request(6'd21, 8'd10);
+    expect_pulse(6'd21, 10);
+    hv = 1'b1;
+    request(6'd21, 8'd10);
+    expect_pulse(6'd21, 10, 1'b1);
+
+    // hv changed during warm-up and during phase A, and read at the next request
+    request(6'd40, 8'd30);
+    hv <= #(6.0 * TCLK) 1'b0;
+    expect_pulse(6'd40, 30, 1'b1);
+    request(6'd40, 8'd30);
+    expect_pulse(6'd40, 30);
+    hv = 1'b1;
+    request(6'd40, 8'd30);
+    hv <= #(25.0 * TCLK) 1'b0;
+    expect_pulse(6'd40, 30, 1'b1);
+    request(6'd40, 8'd30);
+    hv <= #(20.0 * TCLK) 1'b1;
+    expect_pulse(6'd40, 30);
+    request(6'd40, 8'd30);
+    expect_pulse(6'd40, 30, 1'b1);
+
+    // requests during warm-up, during the pulse and during exit
+    request(6'd33, 8'd20);
+    fork
+      expect_pulse(6'd33, 20, 1'b1);
+      begin
+        request_in(S_HV_WARMUP, "warm-up");
+        request_in(S_PHASE_B, "phase B");
+        request_in(S_HV_EXIT, "exit");
+      end
+    join
+    expect_quiet("requests during an HV pulse");
+
+    // amp 0 and width 0 in HV mode
+    request(6'd0, 8'd50);
+    expect_quiet("an HV request with amp 0");
+    request(6'd63, 8'd0);
+    expect_quiet("an HV request with width 0");
+    hv = 1'b0;
+
     // reset in every state
     reset_in(S_OFF, "off");
     ibias = IBIAS;
@@ -584,9 +795,35 @@ module lewstim_ctrl_tb;
     request(6'd63, 8'd50);
     expect_pulse(6'd63, 50);
 
+    // reset in every HV state, with hv held high through the calibration
+    // that follows
+    hv = 1'b1;
+    request(6'd63, 8'd20);
+    reset_in(S_HV_BYPASS, "HV bypass off");
+    request(6'd63, 8'd20);
+    reset_in(S_HV_WARMUP, "HV warm-up");
+    request(6'd63, 8'd20);
+    reset_in(S_ENTRY, "HV park1 entry");
+    request(6'd63, 8'd20);
+    reset_in(S_PHASE_A, "HV phase A");
+    request(6'd63, 8'd20);
+    reset_in(S_SWAP, "HV park2");
+    request(6'd63, 8'd20);
+    reset_in(S_PHASE_B, "HV phase B");
+    request(6'd63, 8'd20);
+    reset_in(S_TAIL, "HV park1 tail");
+    request(6'd63, 8'd20);
+    reset_in(S_HV_EXIT, "HV exit");
+    request(6'd63, 8'd50);
+    expect_pulse(6'd63, 50, 1'b1);
+    hv = 1'b0;
+    request(6'd63, 8'd50);
+    expect_pulse(6'd63, 50);
+
     // figures
     $display("calibrations = %0d", calibrations);
     $display("pulses = %0d", pulses_run);
+    $display("hv_pulses = %0d", hv_pulses_run);
     $display("resets = %0d", resets);
     $display("cal_cycles = %0d", cal_worst);
     $display("residue_steps = %0.3f", residue_worst);

@@ -19,13 +19,14 @@ module model_tb;
   logic [4:0] trim;
   logic [5:0] code;
   logic half, cal_active, cmp_rst, cmp_clk, sink_en, p1, p2, n1, n2, dis, cal_done, busy, cmp;
+  logic hv_en, byp, pump_en;
   real  vdd, ibias, iref, rload, cload, i_load;
 
   lewstim_ctrl ctrl (
-      .clk (clk), .rst_n (rst_n), .pulse (pulse), .width (8'(WIDTH)), .amp (6'd63), .cmp (cmp),
+      .clk (clk), .rst_n (rst_n), .pulse (pulse), .width (8'(WIDTH)), .amp (6'd63), .cmp (cmp), .hv (1'b0),
       .trim (trim), .half (half), .cal_active (cal_active), .cmp_rst (cmp_rst), .cmp_clk (cmp_clk),
       .code (code), .sink_en (sink_en), .p1 (p1), .p2 (p2), .n1 (n1), .n2 (n2), .dis (dis),
-      .cal_done (cal_done), .busy (busy));
+      .cal_done (cal_done), .busy (busy), .hv_en (hv_en), .byp (byp), .pump_en (pump_en));
 
   lewstim_channel channel (
       .trim (trim), .half (half), .code (code), .sink_en (sink_en), .cal_active (cal_active),

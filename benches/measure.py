@@ -8,6 +8,7 @@ Run after a deck as ``python3 benches/measure.py KIND FILE``; prints ``name = va
 lines. Every reader refuses a missing, short or garbled table.
 """
 
+import bisect
 import cmath
 import math
 import os
@@ -20,6 +21,8 @@ CODES = 64
 TRIM_CODES = 32
 RESET_TRIM = 16
 HALF_CYCLE = 0.5e-6
+PHASE_MATCH = 2e-9
+SETTLED_SHARE = 0.98
 
 
 class DataError(Exception):
@@ -199,7 +202,9 @@ def stability(paths):
 def integrate(times, values, start, stop):
     """Trapezoidal integral of a sampled signal between two instants."""
     total = 0.0
-    for k in range(1, len(times)):
+    first = max(1, bisect.bisect_right(times, start))
+    last = min(len(times), bisect.bisect_left(times, stop) + 1)
+    for k in range(first, last):
         left, right = max(times[k - 1], start), min(times[k], stop)
         if right <= left:
             continue
@@ -209,6 +214,15 @@ def integrate(times, values, start, stop):
         at_right = values[k - 1] + slope * (right - times[k - 1])
         total += (at_left + at_right) / 2 * (right - left)
     return total
+
+
+def value_at(times, values, instant):
+    """A sampled signal at one instant, interpolated."""
+    if not times[0] <= instant <= times[-1]:
+        raise DataError(f"{instant:g} s is outside the table")
+    k = next(k for k in range(1, len(times)) if times[k] >= instant)
+    share = (instant - times[k - 1]) / (times[k] - times[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
 
 
 def edges(times, values, threshold, rising=True):
@@ -227,13 +241,78 @@ def windows(times, high, threshold, shortest=0.0):
     stops = edges(times, high, threshold, False)
     if high[0] >= threshold:
         starts = [times[0]] + starts
+    # A signal that only touches the threshold gives a stop at its start.
     pairs = []
     for start in starts:
-        later = [stop for stop in stops if stop > start]
+        later = [stop for stop in stops if stop >= start]
         stop = later[0] if later else times[-1]
         if stop - start >= shortest:
             pairs.append((start, stop))
     return pairs
+
+
+def commands(table, length):
+    """The bridge commands p1, p2, n1, n2 at the controller's buffers."""
+    return [column(table, "sig_" + name, length) for name in ("p1", "p2", "n1", "n2")]
+
+
+def phase_windows(times, table, threshold):
+    """(start, stop) of every phase A and every phase B, from the low-side change to the high-side hand-over."""
+    p1, p2, n1, n2 = commands(table, len(times))
+    phase_a = [min(high, low) for high, low in zip(p1, n2)]
+    phase_b = [min(high, low) for high, low in zip(p2, n1)]
+
+    # Two commands that swap on one clock edge cross above the threshold for a
+    # few picoseconds. A phase lasts at least one 1 us cycle, so a window under
+    # half a cycle is such a crossing and is dropped.
+    return windows(times, phase_a, threshold, HALF_CYCLE), windows(times, phase_b, threshold, HALF_CYCLE)
+
+
+def first_pulse(times, table, threshold):
+    """Phase A, phase B and the span from park1 before A to the end of park1 after B, of the first whole pulse."""
+    p1, _, n1, _ = commands(table, len(times))
+    a_windows, b_windows = phase_windows(times, table, threshold)
+    parks = windows(times, [min(high, low) for high, low in zip(p1, n1)], threshold, HALF_CYCLE)
+    if not a_windows:
+        raise DataError("no phase A")
+    phase_a = a_windows[0]
+    later = [window for window in b_windows if window[0] >= phase_a[1]]
+    if not later:
+        raise DataError("no phase B after the first phase A")
+    phase_b = later[0]
+    before = [window for window in parks if window[0] < phase_a[0]]
+    after = [window for window in parks if window[0] >= phase_b[1] - HALF_CYCLE]
+    if not before or not after:
+        raise DataError("the first pulse has no park1 before phase A or after phase B")
+    span = (before[-1][0], after[0][1])
+    if not span[0] < phase_a[0] < phase_a[1] <= phase_b[0] < phase_b[1] < span[1]:
+        raise DataError("phases out of order")
+    if any(window[0] < span[1] for window in a_windows[1:]):
+        raise DataError("a second phase A inside the first pulse")
+    return phase_a, phase_b, span
+
+
+def phase_lengths(phase_a, phase_b):
+    """Lengths of both phases in ns, which must match within PHASE_MATCH."""
+    length_a, length_b = phase_a[1] - phase_a[0], phase_b[1] - phase_b[0]
+    if abs(length_a - length_b) > PHASE_MATCH:
+        raise DataError(f"phase A lasts {length_a * 1e9:.3f} ns and phase B {length_b * 1e9:.3f} ns, "
+                        f"more than {PHASE_MATCH * 1e9:g} ns apart")
+    return {"phase_a_ns": length_a * 1e9, "phase_b_ns": length_b * 1e9}
+
+
+def settled_mean(times, values, window):
+    """Mean over a phase without its first fifth (the loop's recovery) and its last twentieth
+    (the bridge's delay behind the controller's edge)."""
+    start, stop = window
+    begin, end = start + 0.2 * (stop - start), stop - 0.05 * (stop - start)
+    return integrate(times, values, begin, end) / (end - begin)
+
+
+def full_scale_errors(times, load, phase_a, phase_b):
+    """Settled current of each phase against full scale, in %, phase B's sign turned."""
+    currents = (settled_mean(times, load, phase_a), -settled_mean(times, load, phase_b))
+    return [(current / FULL_SCALE - 1) * 100 for current in currents]
 
 
 def startup(table, vddd):
@@ -244,9 +323,6 @@ def startup(table, vddd):
     clock = column(table, "sig_clk")
     reset = column(table, "sig_rst_n")
     done = column(table, "sig_cal_done")
-    p1, p2, n1, n2 = (column(table, "sig_" + name) for name in ("p1", "p2", "n1", "n2"))
-    phase_a = [min(high, low) for high, low in zip(p1, n2)]
-    phase_b = [min(high, low) for high, low in zip(p2, n1)]
     busy = column(table, "sig_busy")
     supply = column(table, "isupply")
 
@@ -257,25 +333,15 @@ def startup(table, vddd):
     rising = edges(times, clock, threshold, True)
     cycles = sum(1 for edge in rising if releases[0] < edge <= finished[0])
 
-    # Two commands that swap on one clock edge cross above the threshold for a
-    # few picoseconds. A phase lasts at least one 1 us cycle, so a window under
-    # half a cycle is such a crossing and is dropped.
-    a_windows, b_windows, busy_windows = (windows(times, signal, threshold, HALF_CYCLE) for signal in (phase_a, phase_b, busy))
+    a_windows, b_windows = phase_windows(times, table, threshold)
+    busy_windows = windows(times, busy, threshold, HALF_CYCLE)
     if len(a_windows) != 1 or len(b_windows) != 1 or len(busy_windows) != 1:
         raise DataError(f"expected one pulse, found {len(a_windows)} A, {len(b_windows)} B and {len(busy_windows)} busy windows")
-    (a_start, a_stop), (b_start, b_stop), (pulse_start, pulse_stop) = a_windows[0], b_windows[0], busy_windows[0]
-    if not pulse_start < a_start < a_stop <= b_start < b_stop < pulse_stop:
+    phase_a, phase_b, (pulse_start, pulse_stop) = a_windows[0], b_windows[0], busy_windows[0]
+    if not pulse_start < phase_a[0] < phase_a[1] <= phase_b[0] < phase_b[1] < pulse_stop:
         raise DataError("phases out of order")
-
-    # The first fifth of a phase holds the loop's recovery, and the last
-    # twentieth the bridge's delay behind the controller's edge.
-    def settled_mean(start, stop):
-        begin, end = start + 0.2 * (stop - start), stop - 0.05 * (stop - start)
-        return integrate(times, load, begin, end) / (end - begin)
-
-    current_a = settled_mean(a_start, a_stop)
-    current_b = -settled_mean(b_start, b_stop)
-    errors = [(current / FULL_SCALE - 1) * 100 for current in (current_a, current_b)]
+    lengths = phase_lengths(phase_a, phase_b)
+    errors = full_scale_errors(times, load, phase_a, phase_b)
 
     running, peak = 0.0, 0.0
     for k in range(1, len(times)):
@@ -293,9 +359,135 @@ def startup(table, vddd):
         "fs_error_a_pct": errors[0],
         "fs_error_b_pct": errors[1],
         "net_charge_pc": abs(integrate(times, load, pulse_start, pulse_stop)) * 1e12,
+        **lengths,
         "powerup_charge_pc": peak * 1e12,
         "idle_current_ua": integrate(times, supply, idle_from, times[-1]) / (times[-1] - idle_from) * 1e6,
     }
+
+
+# ---------------------------------------------------------------- high-compliance mode
+
+LOAD_BAND = 0.05
+
+
+def hv_stress(table, vddd):
+    """Net charge and phase lengths of the first whole pulse, which no reset may cut."""
+    threshold = vddd / 2
+    times = time_column(table)
+    load = column(table, "iload", len(times))
+    reset = column(table, "sig_rst_n", len(times))
+    phase_a, phase_b, span = first_pulse(times, table, threshold)
+    if min(value for t, value in zip(times, reset) if span[0] <= t <= span[1]) < threshold:
+        raise DataError("reset is asserted during the first pulse")
+    return {
+        "hv_net_charge_pc": abs(integrate(times, load, *span)) * 1e12,
+        **phase_lengths(phase_a, phase_b),
+    }
+
+
+def hv_pulse(table, vddd):
+    """Full-scale error, net charge and phase lengths of the one HV pulse of a whole-channel run."""
+    threshold = vddd / 2
+    times = time_column(table)
+    load = column(table, "iload", len(times))
+    boosted = column(table, "vhv", len(times))
+    a_windows, b_windows = phase_windows(times, table, threshold)
+    if len(a_windows) != 1 or len(b_windows) != 1:
+        raise DataError(f"expected one pulse, found {len(a_windows)} A and {len(b_windows)} B windows")
+    phase_a, phase_b, span = first_pulse(times, table, threshold)
+    errors = full_scale_errors(times, load, phase_a, phase_b)
+    return {
+        "hv_fs_error_pct": worst(errors),
+        "hv_fs_error_a_pct": errors[0],
+        "hv_fs_error_b_pct": errors[1],
+        "hv_net_charge_pc": abs(integrate(times, load, *span)) * 1e12,
+        **phase_lengths(phase_a, phase_b),
+        "vhv_loaded_v": settled_mean(times, boosted, phase_a),
+    }
+
+
+def pump_periods(times, phase, window):
+    """Rising edges of the pump's phase output inside a load segment after its first fifth."""
+    high, low = max(phase), min(phase)
+    if high - low <= 0:
+        raise DataError("the pump's phase output never switches")
+    start, stop = window
+    found = [edge for edge in edges(times, phase, (high + low) / 2, True) if start + 0.2 * (stop - start) <= edge <= stop]
+    if len(found) < 2:
+        raise DataError(f"no whole pump period in the load segment from {start * 1e6:.3f} us")
+    return found
+
+
+def period_means(times, values, periods):
+    """Mean of a signal over each pump period."""
+    return [integrate(times, values, left, right) / (right - left) for left, right in zip(periods, periods[1:])]
+
+
+def whole_period_mean(times, values, periods):
+    return integrate(times, values, periods[0], periods[-1]) / (periods[-1] - periods[0])
+
+
+def load_segments(times, resistance, window):
+    """(start, stop) of the low and the high load inside one phase, from the bench's load resistance."""
+    start, stop = window
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    span, values = times[first:last], resistance[first:last]
+    if len(span) < 2:
+        raise DataError(f"the phase from {start * 1e6:.3f} us holds fewer than two samples")
+    lowest, highest = min(values), max(values)
+    if lowest <= 0:
+        raise DataError(f"load resistance {lowest:g} Ohm in the phase from {start * 1e6:.3f} us")
+    if (1 - LOAD_BAND) * highest <= (1 + LOAD_BAND) * lowest:
+        raise DataError(f"the load does not change in the phase from {start * 1e6:.3f} us")
+
+    low = windows(span, [-value for value in values], -(1 + LOAD_BAND) * lowest)
+    high = windows(span, values, (1 - LOAD_BAND) * highest)
+    if len(low) != 1 or len(high) != 1:
+        raise DataError(f"the phase from {start * 1e6:.3f} us has {len(low)} low and {len(high)} high load segments, not one each")
+    if low[0][1] > high[0][0]:
+        raise DataError(f"the high load comes before the low load in the phase from {start * 1e6:.3f} us")
+    return low[0], high[0]
+
+
+def high_compliance(table, vddd):
+    """Compliance of HV mode from 100 Ohm to 3.5 kOhm, pump start-up and loaded rails, from one run
+    that steps the load inside each phase."""
+    threshold = vddd / 2
+    times = time_column(table)
+    load = column(table, "iload", len(times))
+    boosted = column(table, "vhv", len(times))
+    switched = column(table, "vsw", len(times))
+    phase = column(table, "ph1", len(times))
+    resistance = column(table, "rload", len(times))
+    pump = column(table, "sig_pump_en", len(times))
+    a_windows, b_windows = phase_windows(times, table, threshold)
+    if len(a_windows) != 1 or len(b_windows) != 1:
+        raise DataError(f"expected one pulse, found {len(a_windows)} A and {len(b_windows)} B windows")
+    phase_a = a_windows[0]
+
+    # pump periods of each load, phase by phase
+    periods = [[pump_periods(times, phase, segment) for segment in load_segments(times, resistance, window)]
+               for window in (phase_a, b_windows[0])]
+    (low_a, high_a), (low_b, high_b) = ([whole_period_mean(times, load, found) for found in pair] for pair in periods)
+    figures = {"hv_compliance_pct": compliance(low_a, high_a, -low_b, -high_b)["compliance_pct"]}
+
+    # pump start-up
+    heavy = [high for _, high in periods]
+    starts = edges(times, pump, threshold, True)
+    if not starts or starts[0] >= phase_a[0]:
+        raise DataError("pump_en does not rise before phase A")
+    loaded = [whole_period_mean(times, boosted, found) for found in heavy]
+    target = SETTLED_SHARE * loaded[0]
+    if value_at(times, boosted, starts[0]) >= target:
+        raise DataError("vhv is already within 2 % of its loaded value when the pump starts")
+    reached = [edge for edge in edges(times, boosted, target, True) if edge > starts[0]]
+    if not reached:
+        raise DataError(f"vhv never reaches {target:.3f} V after the pump starts")
+
+    figures["pump_settle_us"] = (reached[0] - starts[0]) * 1e6
+    figures["vsw_loaded_v"] = min(min(period_means(times, switched, found)) for found in heavy)
+    figures["vhv_loaded_a_v"], figures["vhv_loaded_b_v"] = loaded
+    return figures
 
 
 def log_value(path, label):
@@ -317,6 +509,11 @@ def log_value(path, label):
 def analysis_seconds(path):
     """CPU time of the analyses, from the line that ngspice's 'rusage' prints."""
     return log_value(path, "Total analysis time (seconds)")
+
+
+def run_figures(path):
+    """CPU time and accepted time points of a transient, from its log."""
+    return {"cpu_s": analysis_seconds(path), "timepoints": log_value(path, "Accepted timepoints")}
 
 
 # ---------------------------------------------------------------- bridge hand-over
@@ -465,12 +662,24 @@ def comparator_offset(prior, excess, decision):
 # ---------------------------------------------------------------- command line
 
 TABLE_KINDS = ("dnl", "trim", "compliance", "offstate", "hbridge_timing", "levelup_power", "comparator")
+TRANSIENT_KINDS = ("startup", "hv", "hvstress", "hvpulse")
+
+
+def logic_supply(arguments, index, kind):
+    """vddd in volts from the command line, for the logic thresholds."""
+    if len(arguments) <= index:
+        raise DataError(f"{kind} needs vddd in volts")
+    vddd = float(arguments[index])
+    if not vddd > 0:
+        raise DataError(f"vddd {arguments[index]} is not a positive voltage")
+    return vddd
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in TABLE_KINDS + ("stability", "startup"):
+    if len(arguments) < 2 or arguments[0] not in TABLE_KINDS + TRANSIENT_KINDS + ("stability",):
         print("usage: measure.py dnl|trim|compliance|offstate|hbridge_timing|levelup_power|comparator FILE", file=sys.stderr)
-        print("       measure.py startup FILE VDDD [LOG]", file=sys.stderr)
+        print("       measure.py startup|hvpulse FILE VDDD [LOG]", file=sys.stderr)
+        print("       measure.py hv|hvstress FILE VDDD", file=sys.stderr)
         print("       measure.py stability FILE...", file=sys.stderr)
         return 2
     kind, path = arguments[0], arguments[1]
@@ -493,13 +702,15 @@ def main(arguments):
             figures = levelup_power(table)
         elif kind == "comparator":
             figures = comparator_offset(*(column(table, name) for name in ("prior_decision", "excess_na", "decided_high")))
+        elif kind == "hv":
+            figures = high_compliance(table, logic_supply(arguments, 2, kind))
+        elif kind == "hvstress":
+            figures = hv_stress(table, logic_supply(arguments, 2, kind))
         else:
-            if len(arguments) < 3:
-                raise DataError("startup needs vddd in volts")
-            figures = startup(table, float(arguments[2]))
+            vddd = logic_supply(arguments, 2, kind)
+            figures = startup(table, vddd) if kind == "startup" else hv_pulse(table, vddd)
             if len(arguments) > 3:
-                figures["cpu_s"] = analysis_seconds(arguments[3])
-                figures["timepoints"] = log_value(arguments[3], "Accepted timepoints")
+                figures.update(run_figures(arguments[3]))
     except (DataError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

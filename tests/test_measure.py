@@ -120,7 +120,19 @@ def square(times, start, stop, level=1.2):
     return [level if start <= t < stop else 0.0 for t in times]
 
 
-def startup_table(phase_a=1.008e-3, phase_b=1.008e-3, width=50e-6, cycles=47, residue=0.0):
+def soft_square(times, start, stop, level=1.2, ramp=0.2e-6):
+    """High from start to stop with linear edges of width ramp, so that interpolation
+    between samples up to ramp / 2 apart crosses level / 2 exactly at start and stop."""
+    def share(t):
+        return min(1.0, max(0.0, (t - start) / ramp + 0.5)) * min(1.0, max(0.0, (stop - t) / ramp + 0.5))
+    return [level * share(t) for t in times]
+
+
+def highest(*signals):
+    return [max(values) for values in zip(*signals)]
+
+
+def startup_table(phase_a=1.008e-3, phase_b=1.008e-3, width=50e-6, cycles=47, residue=0.0, late_a=0.0, late_b=0.0):
     step = 0.1e-6
     times = [k * step for k in range(2600)]
     release, done = 10e-6, 10e-6 + cycles * 1e-6 + 0.3e-6
@@ -133,10 +145,10 @@ def startup_table(phase_a=1.008e-3, phase_b=1.008e-3, width=50e-6, cycles=47, re
         "sig_clk": [1.2 if (t % 1e-6) < 0.5e-6 else 0.0 for t in times],
         "sig_rst_n": square(times, release, 1),
         "sig_cal_done": square(times, done, 1),
-        "sig_p1": [max(a, c) for a, c in zip(square(times, a_start - 5e-6, a_stop), square(times, b_stop, b_stop + 2e-6))],
-        "sig_n2": square(times, a_start, b_start),
-        "sig_p2": square(times, a_stop, b_stop),
-        "sig_n1": [max(a, c) for a, c in zip(square(times, 0, a_start), square(times, b_start, 1))],
+        "sig_p1": highest(soft_square(times, a_start - 5e-6, a_stop + late_a), soft_square(times, b_stop + late_b, b_stop + 2e-6)),
+        "sig_n2": highest(soft_square(times, -1, a_start - 5e-6), soft_square(times, a_start, b_start), soft_square(times, b_stop + 2e-6, 1)),
+        "sig_p2": soft_square(times, a_stop, b_stop + late_b),
+        "sig_n1": highest(soft_square(times, -1, a_start), soft_square(times, b_start, 1)),
         "sig_busy": square(times, a_start - 5e-6, b_stop + 2e-6),
         "iload": [phase_a if a_start <= t < a_stop else -phase_b if b_start <= t < b_stop else 0.0 for t in times],
         "isupply": [100e-6 + (phase_a if a_start <= t < b_stop else 0) for t in times],
@@ -177,6 +189,14 @@ def test_windows_keep_long_and_drop_short():
     assert len(kept) == 1 and kept[0][0] == pytest.approx(2.95e-6)
 
 
+def test_windows_touching_the_threshold_close_at_once():
+    times = [k * 1e-7 for k in range(100)]
+    signal = [0.5 if k == 10 else 1.0 if 30 <= k < 60 else 0.0 for k in range(100)]
+    found = measure.windows(times, signal, 0.5)
+    assert len(found) == 2 and found[0] == pytest.approx((1e-6, 1e-6))
+    assert found[1] == pytest.approx((2.95e-6, 5.95e-6))
+
+
 def test_startup_worse_phase_in_both_orders():
     low_a = measure.startup(startup_table(phase_a=0.99 * 1.008e-3), 1.2)
     low_b = measure.startup(startup_table(phase_b=0.99 * 1.008e-3), 1.2)
@@ -201,6 +221,33 @@ def test_startup_powerup_charge_known():
 
 def test_startup_cycles_follow_calibration():
     assert measure.startup(startup_table(cycles=52), 1.2)["cal_cycles"] == 52
+
+
+def test_startup_phase_lengths():
+    figures = measure.startup(startup_table(), 1.2)
+    assert figures["phase_a_ns"] == pytest.approx(50000, abs=1e-3)
+    assert figures["phase_b_ns"] == pytest.approx(50000, abs=1e-3)
+    # the hand-over from A lands 1.5 ns late: within the 2 ns allowed
+    figures = measure.startup(startup_table(late_a=1.5e-9), 1.2)
+    assert figures["phase_a_ns"] == pytest.approx(50001.5, abs=1e-3)
+    assert figures["phase_b_ns"] == pytest.approx(50000, abs=1e-3)
+    figures = measure.startup(startup_table(late_b=1.5e-9), 1.2)
+    assert figures["phase_b_ns"] == pytest.approx(50001.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("late", [{"late_a": 2.5e-9}, {"late_b": 2.5e-9}, {"late_a": 22e-9}])
+def test_startup_unequal_phases_fail(late):
+    with pytest.raises(measure.DataError, match="phase A lasts"):
+        measure.startup(startup_table(**late), 1.2)
+
+
+def test_startup_command_line_prints_phase_lengths(tmp_path, capsys):
+    path = write_table(tmp_path / "startup.txt", startup_table())
+    assert measure.main(["startup", path, "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "phase_a_ns = 50000\n" in printed and "phase_b_ns = 50000\n" in printed
+    assert measure.main(["startup", write_table(tmp_path / "late.txt", startup_table(late_b=3e-9)), "1.2"]) == 1
+    assert capsys.readouterr().err.startswith("error: ")
 
 
 def test_startup_rejects_missing_signal():
@@ -567,3 +614,308 @@ def test_block_tables_missing_or_garbled_fail(kind):
     assert measure.main([kind, os.path.join(CASES, "no_such_file.txt")]) == 1
     for name in ("garbled_text.txt", "garbled_short_row.txt", "garbled_nan.txt", "dnl_ideal.txt"):
         assert measure.main([kind, os.path.join(CASES, name)]) == 1
+
+
+# ---------------------------------------------------------------- high-compliance mode
+
+HV_STEP = 5e-9
+PUMP_PERIOD = 60e-9
+PUMP_START = 1e-6
+LOW_LOAD_SPAN = 2.4e-6
+LOAD_RAMP = 0.1e-6
+HIGH_LOAD_SPAN = 2.5e-6
+NOMINAL_LOADS = ((100.0, 3.5e3), (100.0, 3.5e3))
+
+
+def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sign_b=-1.0, loads=NOMINAL_LOADS,
+             lower_vsw="b", ripple=(0.2e-3, 0.2e-3), recovery=(0.5, 0.5), switching=True):
+    """One HV run as the hv bench makes it: pump start at 1 us, park1 at 9 us, A 14 to 19 us,
+    park2, B 20 to 25 us, park1 to 27 us, then exit. Each phase holds its first load for 2.4 us
+    and, after a 100 ns ramp, its second to the end. The pump's ripple rides on every signal,
+    and the loop's recovery fills the first tenth of each load. The bridge follows the commands
+    by two samples. A drop is the loss of current
+    from the first load to the second, and ripple and recovery are given for each load."""
+    times = [k * HV_STEP for k in range(6000)]
+    phases = ((14e-6, 19e-6), (20e-6, 25e-6))
+    tail_stop = 27e-6
+    vdd, vddd = 3.0, 1.2
+    wave = [math.sin(2 * math.pi * (t - PUMP_START) / PUMP_PERIOD) for t in times]
+    ramp = 5 * HV_STEP
+    delay = 2 * HV_STEP
+
+    # load steps inside each phase, and back in park2
+    points = []
+    for (start, stop), (first, second) in zip(phases, loads):
+        points += [(start - 0.45e-6, first), (start + LOW_LOAD_SPAN, first),
+                   (start + LOW_LOAD_SPAN + LOAD_RAMP, second), (stop + 0.45e-6, second)]
+
+    def phase_current(t, start, level, drop, ripple_now):
+        heavy = t >= start + LOW_LOAD_SPAN
+        recovered = start + (LOW_LOAD_SPAN + LOAD_RAMP + 0.1 * HIGH_LOAD_SPAN if heavy else 0.1 * LOW_LOAD_SPAN)
+        level *= 1 - drop if heavy else 1.0
+        return level * (1.0 if t >= recovered else recovery[heavy]) + ripple[heavy] * ripple_now
+
+    (a_start, a_stop), (b_start, b_stop) = phases
+    load, vhv, vsw, ph1 = [], [], [], []
+    for t, ripple_now in zip(times, wave):
+        on = PUMP_START <= t < tail_stop
+        light = any(start <= t < start + LOW_LOAD_SPAN for start, _ in phases)
+        if a_start + delay <= t < a_stop + delay:
+            load.append(phase_current(t, a_start, current_a, drop_a, ripple_now))
+        elif b_start + delay <= t < b_stop + delay:
+            load.append(sign_b * phase_current(t, b_start, current_b, drop_b, ripple_now))
+        else:
+            load.append(0.0)
+
+        boosted = vdd if t < PUMP_START else 4.8 - 1.8 * math.exp(-(t - PUMP_START) / 1e-6)
+        loaded = a_start <= t < b_stop
+        vhv.append(boosted - (0.05 if t >= b_start else 0.0) + (0.1 if light else 0.0) + (0.03 * ripple_now if loaded else 0.0))
+
+        # vsw is lowest under 100 Ohm, which must not count
+        heavy = phases[0] if lower_vsw == "a" else phases[1]
+        heavy_start = heavy[0] + LOW_LOAD_SPAN + LOAD_RAMP
+        if not on:
+            vsw.append(0.0)
+        elif heavy_start <= t < heavy[1] + 1e-6:
+            vsw.append(2.08 - 0.04 * (t - heavy_start) / HIGH_LOAD_SPAN + 0.1 * ripple_now)
+        else:
+            vsw.append((2.0 if light else 2.10) + 0.1 * ripple_now)
+
+        samples = round((t - PUMP_START) / HV_STEP) % round(PUMP_PERIOD / HV_STEP)
+        ph1.append(vdd if switching and on and samples < PUMP_PERIOD / HV_STEP / 2 else 0.0)
+
+    return {
+        "time": times,
+        "iload": load,
+        "vhv": vhv,
+        "vsw": vsw,
+        "ph1": ph1,
+        "rload": piecewise(times, points),
+        "sig_pump_en": soft_square(times, PUMP_START, tail_stop, vddd, ramp),
+        "sig_p1": highest(soft_square(times, 9e-6, a_stop, vddd, ramp), soft_square(times, b_stop, tail_stop, vddd, ramp)),
+        "sig_p2": soft_square(times, a_stop, b_stop, vddd, ramp),
+        "sig_n1": highest(soft_square(times, -1, a_start, vddd, ramp), soft_square(times, b_start, 1, vddd, ramp)),
+        "sig_n2": highest(soft_square(times, -1, 9e-6, vddd, ramp), soft_square(times, a_start, b_start, vddd, ramp),
+                          soft_square(times, tail_stop, 1, vddd, ramp)),
+    }
+
+
+# vsw's last whole period under 3.5 kOhm centres half a period and half a step
+# before the phase ends
+LOWEST_VSW = 2.08 - 0.04 * (HIGH_LOAD_SPAN - PUMP_PERIOD / 2 - HV_STEP / 2) / HIGH_LOAD_SPAN
+
+
+@pytest.fixture(scope="module")
+def hv_nominal():
+    return hv_table()
+
+
+def test_hv_known_figures():
+    figures = measure.high_compliance(hv_table(current_a=0.9e-3, drop_a=0.01, drop_b=0.005), 1.2)
+    assert figures["hv_compliance_pct"] == pytest.approx(1.0, abs=1e-3)
+    # 4.8 V less 1.8 V e^(-t / 1 us) reaches 98 % of 4.8 V after ln(18.75) us
+    assert figures["pump_settle_us"] == pytest.approx(math.log(18.75), abs=1e-3)
+    assert figures["vsw_loaded_v"] == pytest.approx(LOWEST_VSW, abs=1e-5)
+    assert figures["vhv_loaded_a_v"] == pytest.approx(4.8, abs=1e-5)
+    assert figures["vhv_loaded_b_v"] == pytest.approx(4.75, abs=1e-5)
+
+
+def test_hv_worse_phase_in_both_orders():
+    for drop_a, drop_b, expected in ((0.01, 0.005, 1.0), (0.005, 0.01, 1.0), (0.003, 0.02, 2.0), (-0.02, 0.001, 2.0)):
+        figures = measure.high_compliance(hv_table(drop_a=drop_a, drop_b=drop_b), 1.2)
+        assert figures["hv_compliance_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_hv_lowest_vsw_in_both_phases():
+    for phase in ("a", "b"):
+        figures = measure.high_compliance(hv_table(lower_vsw=phase), 1.2)
+        assert figures["vsw_loaded_v"] == pytest.approx(LOWEST_VSW, abs=1e-5)
+
+
+def test_hv_current_is_averaged_over_whole_periods():
+    # a 20 % ripple cancels only over whole pump periods, and the segments are
+    # not a whole number of them
+    for ripple in ((0.2e-3, 0.0), (0.0, 0.2e-3)):
+        assert measure.high_compliance(hv_table(ripple=ripple), 1.2)["hv_compliance_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_hv_recovery_is_left_out():
+    for recovery in ((0.1, 0.5), (0.5, 0.1)):
+        assert measure.high_compliance(hv_table(recovery=recovery), 1.2)["hv_compliance_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_hv_wrong_sign_fails():
+    with pytest.raises(measure.DataError, match="no current"):
+        measure.high_compliance(hv_table(sign_b=1.0), 1.2)
+
+
+def test_hv_stopped_pump_fails():
+    with pytest.raises(measure.DataError, match="never switches"):
+        measure.high_compliance(hv_table(switching=False), 1.2)
+
+
+def test_hv_missing_columns_fail(hv_nominal):
+    for name in ("iload", "vsw", "vhv", "ph1", "rload", "sig_pump_en", "sig_n1"):
+        table = dict(hv_nominal)
+        del table[name]
+        with pytest.raises(measure.DataError, match=name):
+            measure.high_compliance(table, 1.2)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_hv_phase_without_high_load_fails(phase):
+    loads = list(NOMINAL_LOADS)
+    loads[phase] = (100.0, 100.0)
+    with pytest.raises(measure.DataError, match="does not change"):
+        measure.high_compliance(hv_table(loads=loads), 1.2)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_hv_loads_in_the_wrong_order_fail(phase):
+    loads = list(NOMINAL_LOADS)
+    loads[phase] = (3.5e3, 100.0)
+    with pytest.raises(measure.DataError, match="before the low load"):
+        measure.high_compliance(hv_table(loads=loads), 1.2)
+
+
+def test_hv_second_high_load_fails(hv_nominal):
+    table = dict(hv_nominal)
+    table["rload"] = [3.5e3 if 14.5e-6 <= t < 15e-6 else value for t, value in zip(table["time"], table["rload"])]
+    with pytest.raises(measure.DataError, match="not one each"):
+        measure.high_compliance(table, 1.2)
+
+
+def test_hv_vhv_settling_late_or_before_the_pump(hv_nominal):
+    table = dict(hv_nominal)
+    table["vhv"] = [3.0 if t < 15e-6 else 4.8 for t in table["time"]]
+    assert measure.high_compliance(table, 1.2)["pump_settle_us"] == pytest.approx(14.0, abs=0.01)
+    table["vhv"] = [4.8] * len(table["time"])
+    with pytest.raises(measure.DataError, match="already"):
+        measure.high_compliance(table, 1.2)
+
+
+def test_hv_command_line(tmp_path, capsys):
+    path = write_table(tmp_path / "hv.txt", hv_table(drop_a=0.01))
+    assert measure.main(["hv", path, "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "hv_compliance_pct = 1\n" in printed and "pump_settle_us = 2.93" in printed
+    assert all(len(line.split(" = ")) == 2 for line in printed.splitlines())
+    for arguments in (["hv", path], ["hv", path, "volts"], ["hv", path, "0"],
+                      ["hv", os.path.join(CASES, "garbled_nan.txt"), "1.2"],
+                      ["hv", os.path.join(CASES, "no_such_file.txt"), "1.2"]):
+        assert measure.main(arguments) == 1
+        assert capsys.readouterr().err.startswith("error: ")
+
+
+def stress_table(current_b=0.99e-3, late_a=0.0, reset_at=32e-6):
+    """Two pulses from the commands: the first whole, with 1 uA in park1 before it and 2 uA in
+    park1 after it, then 10 uA in off; the second cut by a reset in its phase A."""
+    step = 10e-9
+    times = [k * step for k in range(3600)]
+    ramp = 2 * step
+    table = {
+        "time": times,
+        "sig_p1": highest(soft_square(times, 2e-6, 12e-6 + late_a, ramp=ramp), soft_square(times, 18e-6, 20e-6, ramp=ramp),
+                          soft_square(times, 25e-6, reset_at, ramp=ramp)),
+        "sig_p2": soft_square(times, 12e-6, 18e-6, ramp=ramp),
+        "sig_n1": highest(soft_square(times, -1, 7e-6, ramp=ramp), soft_square(times, 13e-6, 30e-6, ramp=ramp),
+                          soft_square(times, reset_at, 1, ramp=ramp)),
+        "sig_n2": highest(soft_square(times, -1, 2e-6, ramp=ramp), soft_square(times, 7e-6, 13e-6, ramp=ramp),
+                          soft_square(times, 20e-6, 25e-6, ramp=ramp), soft_square(times, 30e-6, 1, ramp=ramp)),
+        "sig_rst_n": highest(soft_square(times, -1, reset_at, ramp=ramp), soft_square(times, reset_at + 1e-6, 1, ramp=ramp)),
+    }
+
+    def current(t):
+        if 2e-6 <= t < 7e-6:
+            return 1e-6
+        if 7e-6 <= t < 12e-6:
+            return 1e-3
+        if 13e-6 <= t < 18e-6:
+            return -current_b
+        if 18e-6 <= t < 20e-6:
+            return 2e-6
+        if 20.5e-6 <= t < 22e-6:
+            return 10e-6
+        if 30e-6 <= t < reset_at:
+            return 1e-3
+        return 0.0
+
+    table["iload"] = [current(t) for t in times]
+    return table
+
+
+def test_hvstress_known_charge_and_lengths():
+    # 10 uA less in phase B over 5 us, 5 pC in park1 before and 4 pC after
+    figures = measure.hv_stress(stress_table(), 1.2)
+    assert figures["hv_net_charge_pc"] == pytest.approx(59.0, abs=0.02)
+    assert figures["phase_a_ns"] == pytest.approx(5000, abs=1e-3)
+    assert figures["phase_b_ns"] == pytest.approx(5000, abs=1e-3)
+    assert measure.hv_stress(stress_table(current_b=1.01e-3), 1.2)["hv_net_charge_pc"] == pytest.approx(41.0, abs=0.02)
+
+
+def test_hvstress_phase_lengths():
+    assert measure.hv_stress(stress_table(late_a=1.5e-9), 1.2)["phase_a_ns"] == pytest.approx(5001.5, abs=1e-3)
+    with pytest.raises(measure.DataError, match="phase A lasts"):
+        measure.hv_stress(stress_table(late_a=3e-9), 1.2)
+
+
+def test_hvstress_reset_in_the_first_pulse_fails():
+    with pytest.raises(measure.DataError):
+        measure.hv_stress(stress_table(reset_at=10e-6), 1.2)
+
+
+def test_hvstress_command_line(tmp_path, capsys):
+    path = write_table(tmp_path / "hvstress.txt", stress_table())
+    assert measure.main(["hvstress", path, "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("hv_net_charge_pc = ")[1].split()[0]) == pytest.approx(59.0, abs=0.02)
+    table = stress_table()
+    del table["sig_rst_n"]
+    for arguments in (["hvstress", path], ["hvstress", write_table(tmp_path / "short.txt", table), "1.2"],
+                      ["hvstress", os.path.join(CASES, "garbled_short_row.txt"), "1.2"]):
+        assert measure.main(arguments) == 1
+        assert capsys.readouterr().err.startswith("error: ")
+
+
+def hvpulse_table(**changes):
+    table = startup_table(width=5e-6, **changes)
+    table["vhv"] = [5.5 if 60e-6 <= t < 85e-6 else 3.3 for t in table["time"]]
+    return table
+
+
+def test_hvpulse_known_figures():
+    figures = measure.hv_pulse(hvpulse_table(), 1.2)
+    assert figures["hv_fs_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["hv_net_charge_pc"] == pytest.approx(0, abs=1e-3)
+    assert figures["phase_a_ns"] == pytest.approx(5000, abs=1e-3)
+    assert figures["vhv_loaded_v"] == pytest.approx(5.5)
+    # phase B 1 % weak over 5 us leaves 50.4 pC
+    figures = measure.hv_pulse(hvpulse_table(phase_b=0.99 * 1.008e-3), 1.2)
+    assert figures["hv_net_charge_pc"] == pytest.approx(50.4, abs=0.01)
+
+
+def test_hvpulse_worse_phase_in_both_orders():
+    assert measure.hv_pulse(hvpulse_table(phase_a=0.99 * 1.008e-3), 1.2)["hv_fs_error_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert measure.hv_pulse(hvpulse_table(phase_b=0.99 * 1.008e-3), 1.2)["hv_fs_error_pct"] == pytest.approx(-1.0, abs=1e-6)
+    figures = measure.hv_pulse(hvpulse_table(phase_a=1.015 * 1.008e-3, phase_b=0.99 * 1.008e-3), 1.2)
+    assert figures["hv_fs_error_pct"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_hvpulse_unequal_phases_fail():
+    with pytest.raises(measure.DataError, match="phase A lasts"):
+        measure.hv_pulse(hvpulse_table(late_b=2.5e-9), 1.2)
+
+
+def test_hvpulse_command_line(tmp_path, capsys):
+    path = write_table(tmp_path / "hvpulse.txt", hvpulse_table())
+    log = tmp_path / "run.log"
+    log.write_text("Accepted timepoints = 7512\nTotal analysis time (seconds) = 123.5\n")
+    assert measure.main(["hvpulse", path, "1.2", str(log)]) == 0
+    printed = capsys.readouterr().out
+    assert "cpu_s = 123.5\n" in printed and "timepoints = 7512\n" in printed and "hv_fs_error_pct = " in printed
+    table = hvpulse_table()
+    del table["vhv"]
+    for arguments in (["hvpulse", path], ["hvpulse", write_table(tmp_path / "novhv.txt", table), "1.2"],
+                      ["hvpulse", path, "1.2", str(tmp_path / "no.log")]):
+        assert measure.main(arguments) == 1
+        assert capsys.readouterr().err.startswith("error: ")

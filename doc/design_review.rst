@@ -8,10 +8,11 @@ lewstim design review table
 The plan of the channel was reviewed before any circuit existed, by working
 concrete cases through it by hand. A second reading of the plan against the
 specification added three cases later, and a review of the first landing
-added cases 14 to 19. Each finding below was fixed in the
-plan or in the design, and names the test or run that covers it. A test that
-is not built yet is marked pending, and the same item stands in
-signoff/pending.
+added cases 14 to 19. The review of the plan of Part 2 added cases 20 to
+25, and the review of the later landings cases 26 to 28. Each finding below
+was fixed in the plan or in the design, and names the test or run that
+covers it. A test that is not built yet is marked pending, and the same item
+stands in signoff/pending.
 
 2. Findings
 ===========
@@ -194,3 +195,81 @@ fix and the covering test.
        and the hold after a trim change is two cycles (three before).
      - Row cal_cycles (35 cycles, 45 before). Controller testbench check that
        every trim change stays on the search path.
+   * - 20
+     - In HV mode at fast, the off low-side cascode and the pump's
+       cross-coupled NMOS see up to 6.4 V from drain and gate to a body at
+       the substrate.
+     - high
+     - Every NMOS that can rise above vdd sits in an isolated p-well (the
+       kit's isolbox) with its body at its source, and the stress rule
+       covers junctions and well isolation.
+     - Pending. benches/stress.py scans all four terminals of every
+       sg13_hv device and both junctions of every isolbox (tests with known
+       worst devices); the hvstress bench that runs it is not in CI yet.
+   * - 21
+     - Part 1's interlock reads each P gate between vss and vdd, which in HV
+       mode puts 6.4 V across the sense inverter and says "off" while the
+       switch still conducts.
+     - high
+     - Each Ps gate is sensed by an inverter between vsw and vhv, brought
+       down through a cascoded shifter.
+     - Pending. Built in the first-cut stacked bridge (spice/hv); its
+       hand-over and interlock figures hold in both modes at four corners
+       in its own timing deck, outside CI.
+   * - 22
+     - At slow and 3.0 V the vsw follower's Vgs rises under the pump's
+       load and vhv falls 0.16 V short of the 4.45 V needed at 3.5 kOhm.
+     - high
+     - A budget line for vsw under load, the pump's drop cut to 0.30 V,
+       the budget closed at slow and slow_cold with ibias_scale 0.9.
+     - Pending. The first-cut pump's unit deck gives 4.50 V (slow) and
+       4.47 V (slow_cold) at the bottom of the ripple under 1.03 mA; the hv
+       bench with vsw_loaded_v is not in CI yet.
+   * - 23
+     - A waveform with equal digital charge in both phases but unequal use
+       of each DAC bank leaves 0.55 nC at one sigma of unit mismatch.
+     - high
+     - The charge guard keeps one signed count per amp bit.
+     - Pending, with the waveform player.
+   * - 24
+     - The CPU of CI does not close on a 2-core machine once Part 2 adds
+       benches.
+     - medium
+     - Part 1's benches cut first; no run over 300 s; CPU printed by
+       .ci/run.
+     - .ci/run prints wall time and CPU. dnl and trim sweep in sixteenths
+       of a code without gmin stepping, and startup runs its clock without
+       analog edges (doc/failures.rst, 2.10 and 2.11).
+   * - 25
+     - With the pump stopped between HV pulses nothing held vhv, and the
+       high-side shifters could lose their state.
+     - medium
+     - Normal mode between pulses; entry and exit around every HV pulse.
+     - The controller testbench checks the entry order, the 8-cycle pump
+       start, the exit order, requests during entry and exit, and reset in
+       every HV state. The analog side (hvstress) is pending.
+   * - 26
+     - One phase hand-over in a startup run landed 29 ns after its clock
+       edge, 14 pC of net charge that the circuit cannot make.
+     - low
+     - A solver breakpoint on every rising clock edge, and the startup
+       measurement prints both phase lengths and fails when they differ by
+       more than 2 ns.
+     - Figures phase_a_ns and phase_b_ns of startup, with tests. A clock
+       that lost its breakpoints reproduced the fault (doc/failures.rst,
+       2.11) and the measurement rejected the run.
+   * - 27
+     - The offstate bench's operating point converges only through
+       ngspice's fallback stepping.
+     - low
+     - Every node of the revised bridge and of the disabled OTA gets a DC
+       path in each static state.
+     - Pending. Done in the first-cut stacked bridge; the OTA's pull-downs
+       and pull-ups need a layout change.
+   * - 28
+     - At fast the bridge bootstraps N1's gate to 4.37 V and drives the
+       skewed inverters' slow nodes from -0.65 V to +4.0 V.
+     - medium
+     - The stacked bridge meets the stress rule in normal mode too.
+     - Pending. The first-cut stacked bridge still overshoots by 0.10 to
+       0.26 V at fast; the row on hbridge_timing comes with it.

@@ -176,6 +176,53 @@ ramps of the output bridges then followed without a cut in step or order.
 The analog clock stays, because its edges put the solver on small steps just
 before every output change.
 
+2.10 Code sweeps falling back to gmin stepping
+----------------------------------------------
+
+The dnl and trim benches stepped their code sources by one code in a dc
+sweep. Every code at which a unit switch turned off fell back to dynamic
+gmin stepping (33 of 64 codes in dnl), about 2 s a point, so a dnl sample
+took 63 s and a trim run 34 s in CI. Turned off in one step, the unit's
+drain node keeps only its saturated output conductance, and Newton's first
+step sends it far below vss. With the loop's gate held fixed the sweep
+converged, and an ideal amplifier in the loop failed the same way, so the
+feedback itself is not the cause. The code inputs now move each gate
+linearly between its levels at two integer codes, and the sweeps run in
+sixteenths of a code and keep the integer points. Eighths still fell back
+at some trim codes. At tt on the extracted core one dnl sample took 13 s
+and one trim run 9 s of ngspice time, and the currents at the integer codes
+agree with the old sweep within 1e-10 A.
+
+2.11 Start-up clock breakpoints
+-------------------------------
+
+The analog clock's 5 ns edges put four breakpoints in every 1 us cycle, and
+each breakpoint cuts the step to a tenth of the gap to the next, so the
+quiet cycles of the 50 us phases cost about 30 time points each. A sawtooth
+written as a pwl source with r= repeat lost most of its breakpoints: the
+solver stepped from the edge of cycle 108 straight to 25 ns after it, the
+clock was seen late, and phase B started 28.7 ns late (net charge 22.9 pC
+instead of 1.2 pC, tt). The startup measurement now rejects phases that
+differ by more than 2 ns, which caught it. The clock is now a behavioural
+source with no analog edges, and a separate triangle wave with one written
+corner at each rising edge keeps a breakpoint there. Phases A and B last
+50000 ns each, and the accepted time points fell from 9852 to 4925 (tt).
+
+2.12 Start-up integration and supply ramps
+------------------------------------------
+
+With the clock of 2.11, Gear at reltol 1e-4 still took about 6.5 Newton
+iterations a point. The trapezoidal rule at reltol 1e-4 took 30 % fewer
+iterations for the same figures (net charge 1.166 pC against 1.157 pC,
+calibrated error unchanged, tt), and the supply ramps no longer need their
+100 ns segments. Over all twelve runs with plain ramps the undamped rule
+stopped twice with "timestep too small" at the ibias node (fast at
+ibias_scale 0.9 in the vddd ramp, slow_cold at 1.1 at the end of
+calibration), and xtrtol 15 or chgtol 1e-13 stopped it in the vdd ramp at
+fast. With xmu 0.4, which adds a little backward-Euler damping, both
+failing runs and the two beside them at the same corners pass, with net
+charge within 0.03 pC of the undamped runs.
+
 3. Block benches and crossings
 ==============================
 
@@ -290,3 +337,45 @@ endpoints missed hold by up to 17 ps: pulse_meta, the held amp and width
 registers and the reset synchroniser, fed by core inputs that may change
 right at the edge. The repair step after the tree inserts 17 hold buffers,
 and the fast corner's hold slack is +0.10 ns (ctrl_flow bench).
+
+6. High-compliance mode
+=======================
+
+The blocks of this section are first cuts under spice/hv. They are not in
+the channel, and their figures come from their own unit decks (schematic).
+
+6.1 Pump transfer pair draining vhv
+-----------------------------------
+
+With non-overlapping bottom-plate phases, both top plates sat at vdd during
+the dead time, both cross-coupled transfer PMOS were on, and vhv flowed back
+into the flying capacitors: a 0.8 V dip, 5 mA from vdd and 34 mA spikes
+(tt). Sense inverters and 3 pF kick capacitors on the transfer gates cured
+the dip but made the pump stiff (6.2). The second cut drives the plates
+with complementary phases without a dead time and rests with ph1 high, so
+both transfer PMOS are never on together at rest. A transfer switch still
+conducts while its bottom plate falls, and the flying capacitor reaches
+4.28 V at fast after the load is removed.
+
+6.2 Pump time steps
+-------------------
+
+The first cut took about 1,000 accepted time points a 50 ns pump period,
+about 160 s of CPU a microsecond of pumping, and reltol 1e-3 stopped with
+"timestep too small". Without the kick capacitors the second cut takes 450
+to 520 points a period at 3.4 Newton iterations a point, about 40 s a
+microsecond. The cause is the chain of sharp logic edges (10 to 27 V/ns)
+through the oscillator's output gates and the pump's drivers, each of which
+holds the step at 5 to 10 ps for 1 to 2 ns. The channel's HV benches need
+20 to 40 points a period, so every stage must slew over a few nanoseconds
+without leaving a bottom plate undriven.
+
+6.3 Stacked bridge operating point
+----------------------------------
+
+With the first-cut stacked bridge in the static fixture, the compliance
+deck's trim sweep found no operating point at slow (gmin and source
+stepping failed, and the transient fallback stopped at an isolation diode
+of the vsw-side well). A plain operating point converged at trim 0 and 16,
+and the old bridge converged in the same deck. The channel keeps the Part 1
+bridge until this is found.

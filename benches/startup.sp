@@ -4,9 +4,36 @@
 .param tramp=5u
 
 * ---------------------------------------------------------------- supplies and references
-* vdd rises first, then vddd; rst_n is released once both are valid.
-Vdd    vdd    0  pwl(0 0 1u 0 6u {vdd})
-Vddd   vddd   0  pwl(0 0 3u 0 8u {vddd})
+* vdd rises first, then vddd; rst_n is released once both are valid. Each
+* ramp is one straight line written in 100 ns segments. Every corner is a
+* breakpoint, which keeps the time step near 50 ns while the level shifters
+* flip as vddd comes up; one 150 ns step into that flip stopped the run.
+Vdd    vdd    0  pwl(0 0 1u 0 1.1u {vdd*0.02} 1.2u {vdd*0.04} 1.3u {vdd*0.06}
++ 1.4u {vdd*0.08} 1.5u {vdd*0.1} 1.6u {vdd*0.12} 1.7u {vdd*0.14}
++ 1.8u {vdd*0.16} 1.9u {vdd*0.18} 2u {vdd*0.2} 2.1u {vdd*0.22}
++ 2.2u {vdd*0.24} 2.3u {vdd*0.26} 2.4u {vdd*0.28} 2.5u {vdd*0.3}
++ 2.6u {vdd*0.32} 2.7u {vdd*0.34} 2.8u {vdd*0.36} 2.9u {vdd*0.38}
++ 3u {vdd*0.4} 3.1u {vdd*0.42} 3.2u {vdd*0.44} 3.3u {vdd*0.46}
++ 3.4u {vdd*0.48} 3.5u {vdd*0.5} 3.6u {vdd*0.52} 3.7u {vdd*0.54}
++ 3.8u {vdd*0.56} 3.9u {vdd*0.58} 4u {vdd*0.6} 4.1u {vdd*0.62}
++ 4.2u {vdd*0.64} 4.3u {vdd*0.66} 4.4u {vdd*0.68} 4.5u {vdd*0.7}
++ 4.6u {vdd*0.72} 4.7u {vdd*0.74} 4.8u {vdd*0.76} 4.9u {vdd*0.78}
++ 5u {vdd*0.8} 5.1u {vdd*0.82} 5.2u {vdd*0.84} 5.3u {vdd*0.86}
++ 5.4u {vdd*0.88} 5.5u {vdd*0.9} 5.6u {vdd*0.92} 5.7u {vdd*0.94}
++ 5.8u {vdd*0.96} 5.9u {vdd*0.98} 6u {vdd})
+Vddd   vddd   0  pwl(0 0 3u 0 3.1u {vddd*0.02} 3.2u {vddd*0.04} 3.3u {vddd*0.06}
++ 3.4u {vddd*0.08} 3.5u {vddd*0.1} 3.6u {vddd*0.12} 3.7u {vddd*0.14}
++ 3.8u {vddd*0.16} 3.9u {vddd*0.18} 4u {vddd*0.2} 4.1u {vddd*0.22}
++ 4.2u {vddd*0.24} 4.3u {vddd*0.26} 4.4u {vddd*0.28} 4.5u {vddd*0.3}
++ 4.6u {vddd*0.32} 4.7u {vddd*0.34} 4.8u {vddd*0.36} 4.9u {vddd*0.38}
++ 5u {vddd*0.4} 5.1u {vddd*0.42} 5.2u {vddd*0.44} 5.3u {vddd*0.46}
++ 5.4u {vddd*0.48} 5.5u {vddd*0.5} 5.6u {vddd*0.52} 5.7u {vddd*0.54}
++ 5.8u {vddd*0.56} 5.9u {vddd*0.58} 6u {vddd*0.6} 6.1u {vddd*0.62}
++ 6.2u {vddd*0.64} 6.3u {vddd*0.66} 6.4u {vddd*0.68} 6.5u {vddd*0.7}
++ 6.6u {vddd*0.72} 6.7u {vddd*0.74} 6.8u {vddd*0.76} 6.9u {vddd*0.78}
++ 7u {vddd*0.8} 7.1u {vddd*0.82} 7.2u {vddd*0.84} 7.3u {vddd*0.86}
++ 7.4u {vddd*0.88} 7.5u {vddd*0.9} 7.6u {vddd*0.92} 7.7u {vddd*0.94}
++ 7.8u {vddd*0.96} 7.9u {vddd*0.98} 8u {vddd})
 
 * The bias and reference sources have about 0.2 V of compliance below vdd,
 * with a smooth knee for the solver, and 2 pF of pad and cable, so they never
@@ -18,31 +45,7 @@ Cbias  ibias  0      2p
 Biref  vdd    iref   i = {63u} * max(0, min(1, v(cal_raw)/{vddd})) * 0.5*(1 + tanh((v(vdd) - v(iref) - 0.1)/0.025))
 
 * ---------------------------------------------------------------- clock and requests
-* The clock has no analog edges: it rises at 0.5 us into every cycle, and a
-* triangle wave with a corner at each rising edge puts a solver breakpoint
-* there. Every controller output change then lands a few nanoseconds after
-* its edge, and the cycles in which nothing changes cost a few time points
-* instead of the two edges of an analog clock. A pwl source with r= repeat
-* lost most of its breakpoints, so the corners are written out.
-Bclk   clk_a    0  v = {vddd}*(time*1e6 - floor(time*1e6) >= 0.4999 && time*1e6 - floor(time*1e6) < 0.9999 ? 1 : 0)
-Vtick  tick     0  pwl(0 0 0.5u 0 1.5u 1 2.5u 0 3.5u 1 4.5u 0 5.5u 1 6.5u 0 7.5u 1 8.5u 0 
-+ 9.5u 1 10.5u 0 11.5u 1 12.5u 0 13.5u 1 14.5u 0 15.5u 1 16.5u 0 17.5u 1 18.5u 0 19.5u 1 
-+ 20.5u 0 21.5u 1 22.5u 0 23.5u 1 24.5u 0 25.5u 1 26.5u 0 27.5u 1 28.5u 0 29.5u 1 30.5u 0 
-+ 31.5u 1 32.5u 0 33.5u 1 34.5u 0 35.5u 1 36.5u 0 37.5u 1 38.5u 0 39.5u 1 40.5u 0 41.5u 1 
-+ 42.5u 0 43.5u 1 44.5u 0 45.5u 1 46.5u 0 47.5u 1 48.5u 0 49.5u 1 50.5u 0 51.5u 1 52.5u 0 
-+ 53.5u 1 54.5u 0 55.5u 1 56.5u 0 57.5u 1 58.5u 0 59.5u 1 60.5u 0 61.5u 1 62.5u 0 63.5u 1 
-+ 64.5u 0 65.5u 1 66.5u 0 67.5u 1 68.5u 0 69.5u 1 70.5u 0 71.5u 1 72.5u 0 73.5u 1 74.5u 0 
-+ 75.5u 1 76.5u 0 77.5u 1 78.5u 0 79.5u 1 80.5u 0 81.5u 1 82.5u 0 83.5u 1 84.5u 0 85.5u 1 
-+ 86.5u 0 87.5u 1 88.5u 0 89.5u 1 90.5u 0 91.5u 1 92.5u 0 93.5u 1 94.5u 0 95.5u 1 96.5u 0 
-+ 97.5u 1 98.5u 0 99.5u 1 100.5u 0 101.5u 1 102.5u 0 103.5u 1 104.5u 0 105.5u 1 106.5u 0 
-+ 107.5u 1 108.5u 0 109.5u 1 110.5u 0 111.5u 1 112.5u 0 113.5u 1 114.5u 0 115.5u 1 116.5u 0 
-+ 117.5u 1 118.5u 0 119.5u 1 120.5u 0 121.5u 1 122.5u 0 123.5u 1 124.5u 0 125.5u 1 126.5u 0 
-+ 127.5u 1 128.5u 0 129.5u 1 130.5u 0 131.5u 1 132.5u 0 133.5u 1 134.5u 0 135.5u 1 136.5u 0 
-+ 137.5u 1 138.5u 0 139.5u 1 140.5u 0 141.5u 1 142.5u 0 143.5u 1 144.5u 0 145.5u 1 146.5u 0 
-+ 147.5u 1 148.5u 0 149.5u 1 150.5u 0 151.5u 1 152.5u 0 153.5u 1 154.5u 0 155.5u 1 156.5u 0 
-+ 157.5u 1 158.5u 0 159.5u 1 160.5u 0 161.5u 1 162.5u 0 163.5u 1 164.5u 0 165.5u 1 166.5u 0 
-+ 167.5u 1 168.5u 0 169.5u 1)
-Rtick  tick     0  1meg
+Vclk   clk_a    0  pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
 Vrst   rst_a    0  pwl(0 0 12.2u 0 12.205u {vddd})
 Vpulse pulse_a  0  pwl(0 0 50.3u 0 50.305u {vddd} 58.3u {vddd} 58.305u 0)
 Vhi    hi_a     0  {vddd}
@@ -112,13 +115,11 @@ Ctis   ec     e2     1u
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which took half again as
-* many time points here, so xtrtol restores the default of 7. The
-* trapezoidal rule at reltol 1e-4 takes about 30 % fewer Newton iterations
-* than Gear. Undamped (xmu 0.5) it stopped at the ibias node in two of
-* twelve runs, and at reltol 1e-3 during calibration at fast, so it runs
-* with xmu 0.4. KLU saves about a tenth.
+* many time points here, so xtrtol restores the default of 7. Gear at reltol
+* 1e-4 stays: Gear at 1e-3 stopped in the supply ramp at fast, and the
+* trapezoidal rule at 1e-3 during calibration. KLU saves about a tenth.
 set xtrtol=7
-option reltol=1e-4 xmu=0.4 klu
+option method=gear reltol=1e-4 klu
 tran 100n 170u 0 250n
 set wr_singlescale
 set wr_vecnames

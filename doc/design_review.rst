@@ -238,8 +238,10 @@ fix and the covering test.
      - Part 1's benches cut first; no run over 300 s; CPU printed by
        .ci/run.
      - .ci/run prints wall time and CPU. dnl and trim sweep in sixteenths
-       of a code without gmin stepping, and startup runs its clock without
-       analog edges (doc/failures.rst, 2.10 and 2.11).
+       of a code without gmin stepping (doc/failures.rst, 2.10). The startup
+       bench still takes about 350 s a run, over 300 s: a clock without
+       analog edges and the trapezoidal rule were tried and not kept
+       (2.11, 2.12); pending.
    * - 25
      - With the pump stopped between HV pulses nothing held vhv, and the
        high-side shifters could lose their state.
@@ -252,9 +254,9 @@ fix and the covering test.
      - One phase hand-over in a startup run landed 29 ns after its clock
        edge, 14 pC of net charge that the circuit cannot make.
      - low
-     - A solver breakpoint on every rising clock edge, and the startup
-       measurement prints both phase lengths and fails when they differ by
-       more than 2 ns.
+     - The analog clock's edges keep the solver on every rising edge, and
+       the startup measurement prints both phase lengths and fails when they
+       differ by more than 2 ns.
      - Figures phase_a_ns and phase_b_ns of startup, with tests. A clock
        that lost its breakpoints reproduced the fault (doc/failures.rst,
        2.11) and the measurement rejected the run.

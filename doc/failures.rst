@@ -193,35 +193,41 @@ at some trim codes. At tt on the extracted core one dnl sample took 13 s
 and one trim run 9 s of ngspice time, and the currents at the integer codes
 agree with the old sweep within 1e-10 A.
 
-2.11 Start-up clock breakpoints
--------------------------------
+2.11 Start-up clock without analog edges
+----------------------------------------
 
 The analog clock's 5 ns edges put four breakpoints in every 1 us cycle, and
 each breakpoint cuts the step to a tenth of the gap to the next, so the
-quiet cycles of the 50 us phases cost about 30 time points each. A sawtooth
-written as a pwl source with r= repeat lost most of its breakpoints: the
-solver stepped from the edge of cycle 108 straight to 25 ns after it, the
-clock was seen late, and phase B started 28.7 ns late (net charge 22.9 pC
-instead of 1.2 pC, tt). The startup measurement now rejects phases that
-differ by more than 2 ns, which caught it. The clock is now a behavioural
-source with no analog edges, and a separate triangle wave with one written
-corner at each rising edge keeps a breakpoint there. Phases A and B last
-50000 ns each, and the accepted time points fell from 9852 to 4925 (tt).
+quiet cycles of the 50 us phases cost about 30 time points each. Three
+replacements were tried at tt and fast (extracted core). A sawtooth written
+as a pwl source with r= repeat lost most of its breakpoints: the solver
+stepped from the edge of cycle 108 straight to 25 ns after it, the clock was
+seen late, and phase B started 28.7 ns late (net charge 22.9 pC instead of
+1.2 pC). The startup measurement, which now rejects phases that differ by
+more than 2 ns, caught it. A behavioural clock with a written triangle
+wave that puts one breakpoint on each rising edge kept both phases at
+exactly 50000 ns and cut the accepted time points from 9852 to 6391, but
+Gear then took more Newton iterations a point, and the iterations, which
+set the CPU time, fell by 13 % only (47847 to 41469, tt).
 
-2.12 Start-up integration and supply ramps
-------------------------------------------
+2.12 Start-up integration
+-------------------------
 
-With the clock of 2.11, Gear at reltol 1e-4 still took about 6.5 Newton
-iterations a point. The trapezoidal rule at reltol 1e-4 took 30 % fewer
-iterations for the same figures (net charge 1.166 pC against 1.157 pC,
-calibrated error unchanged, tt), and the supply ramps no longer need their
-100 ns segments. Over all twelve runs with plain ramps the undamped rule
-stopped twice with "timestep too small" at the ibias node (fast at
-ibias_scale 0.9 in the vddd ramp, slow_cold at 1.1 at the end of
-calibration), and xtrtol 15 or chgtol 1e-13 stopped it in the vdd ramp at
-fast. With xmu 0.4, which adds a little backward-Euler damping, both
-failing runs and the two beside them at the same corners pass, with net
-charge within 0.03 pC of the undamped runs.
+With the clock of 2.11 the trapezoidal rule at reltol 1e-4 took about 30 %
+fewer iterations than Gear for the same figures, and a clean-clone CI run
+of it took 181 to 296 s of CPU a run. It is not robust: with plain supply
+ramps it stopped with "timestep too small" at the ibias node in two of
+twelve runs (fast at ibias_scale 0.9 in the vddd ramp, slow_cold at 1.1 at
+the end of calibration), and damped with xmu 0.4 it passed those two but
+stopped in the CI run at tt, ibias_scale 1.1, at 1.75 us in the vdd ramp.
+With the 100 ns ramp segments back it stopped at fast, ibias_scale 0.9, at
+5.85 us, and with 10 pF on the bias pin it stopped in three of twelve runs
+as the level shifters flip on the vddd ramp. Gear through the ramps and the
+trapezoidal rule after them, switched with stop and resume, took more
+iterations in 60 us than the whole record had taken. The startup bench
+therefore keeps its analog clock, Gear at reltol 1e-4 and the segmented
+ramps, which passed all twelve runs in each earlier CI, and its CPU time stays
+at about 350 s a run (signoff/pending).
 
 3. Block benches and crossings
 ==============================

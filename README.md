@@ -10,6 +10,14 @@ the bias mirror is set at every power-up by a successive-approximation
 controller, which compares a 1/16 replica of full scale with a 63 uA
 precision reference.
 
+The specification's second part adds a high-compliance mode (a charge pump
+lifts the bridge's high side to about vdd + vsw, so full scale holds into
+3.5 kOhm from 3.0 V) and a 128-word amplitude memory for shaped waveforms.
+The controller already runs the high-compliance sequence. The oscillator,
+pump and stacked bridge exist as first cuts under spice/hv and are not in
+the channel yet, and the memory is not started. signoff/pending lists every
+row and part of it that is not built, with the reason.
+
 ## 1. Block diagram
 
 ```
@@ -37,12 +45,22 @@ script under layout/.
 
 | Cell | Contents | Layout |
 |---|---|---|
-| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps | layout/lewstim_core.py, 88021 um2 |
+| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps (OTA, comparator, 2.4 uA for the pump oscillator) | layout/lewstim_core.py, 92198 um2 |
 | lewstim_ota | PMOS-input folded-cascode OTA, cap_cmim compensation, output clamp when disabled | layout/lewstim_ota.py, 6549 um2 |
 | lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock | schematic only |
 | lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch | schematic only |
 | lewstim_levelup, lewstim_leveldown | 1.2 V to vdd and vdd to 1.2 V shifters; levelup holds its output low while vddd is absent | schematic only |
-| lewstim_ctrl (rtl/) | calibration SAR and pulse sequencer, SystemVerilog | stock OpenROAD flow (flow/), 366 cells, die 150.7 x 150.7 um |
+| lewstim_ctrl (rtl/) | calibration SAR, pulse sequencer and the high-compliance entry and exit, SystemVerilog | stock OpenROAD flow (flow/) |
+
+The first cuts of the high-compliance blocks are listed in the table below.
+None of them is in spice/lewstim_afe.spice, and their figures come from their
+own decks under benches/hv, run by hand through benches/hv/lewstim_hv.toml.
+
+| Cell (spice/hv) | Contents | State |
+|---|---|---|
+| lewstim_osc | current-starved five-stage ring from the core's tap, complementary phases | 19.9 MHz at tt; ring nodes kicked above vdd at enable and disable |
+| lewstim_pump | vsw follower in an isolated p-well, cross-coupled doubler with 100 pF flying capacitors, drivers from vsw, bypass PMOS with its gate in [vsw, vhv], bleeder | headroom closed at slow and slow_cold; stress rule, operating point and time steps open |
+| lewstim_hbridge (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; compliance operating point at slow and overshoot at fast open |
 
 ## 2. Results
 
@@ -139,9 +157,11 @@ calculation of the core's vss return uses typical sheet resistances only.
 `make` builds the controller's d_cosim library, the layouts and their
 extracted netlists, and runs the startup bench at the typical corner,
 printing its figures. `make test` is the test command that CI runs: the
-Python measurement tests (pytest), the controller's Icarus testbench around
-the channel model and its reset test, Verilator lint with a Yosys synthesis
-check, and the d_cosim build. `make layout` writes
+Python measurement tests (pytest, with pytest and numpy installed from PyPI
+into its own venv under build/test on first use), the controller's Icarus
+testbench around the channel model and its reset test, Verilator lint with
+a Yosys synthesis check, and the d_cosim build. Each of the two commands
+works on a fresh clone by itself. `make layout` writes
 build/gds/lewstim_core.gds and build/gds/lewstim_ota.gds from the scripts
 under layout/, and `make extracted` runs Magic's extraction through `signoff
 extract` and merges the parallel fingers. `make ctrl-flow` takes the
@@ -182,13 +202,15 @@ signoff/lewstim_sink.toml` are the project's sign-off. The last line of each
 gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI
 prints. `.ci/run` installs what is missing, builds from source, runs `make
-test`, runs `signoff run` on every configuration in signoff/ and prints
-signoff/pending.
+test`, runs `signoff run` on every configuration in signoff/ (the channel,
+the drawn sink and the amplitude memory, whose rows are all pending), prints
+signoff/pending, and ends with its wall time and the CPU time of everything
+it ran (bash's `times`).
 
 ## 4. Documents
 
 doc/datasheet.rst is the channel's datasheet, with its figures in doc/.
 model/README.md describes the channel model. doc/design_review.rst holds the
-review of the plan and of the first landing, with the test that covers each
-finding. doc/failures.rst records each design failure met, with its cause
+review of the plan, of the first landings and of the plan of Part 2, with
+the test that covers each finding or the word pending. doc/failures.rst records each design failure met, with its cause
 and fix. doc/crossings.rst holds the crossing corners' results.

@@ -8,7 +8,6 @@ Vdd    vdd   0     {vdd}
 Ibias  vdd   ibias 10u
 Vrep   rep   0     {vdd/2}
 Vicmp  vdd   ib_cmp 0
-Viosc  vdd   ib_osc 0
 
 * ---------------------------------------------------------------- logic inputs
 * Reset trim code 16, sink enabled, replica off. Every input reaches the
@@ -47,7 +46,7 @@ Rre    sre   re    1k
 * ---------------------------------------------------------------- sink and OTA
 * The OTA output reaches the cascode gate through the probe. vprb carries the
 * voltage injection and iprb the current injection into the OTA side.
-Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp ib_osc lewstim_core
+Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp lewstim_core
 Xota   vdd 0 vxref x out ib_ota se lewstim_ota
 Vprb   cg    out   dc 0 ac 1
 Iprb   0     out   dc 0 ac 0

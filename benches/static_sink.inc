@@ -67,13 +67,12 @@ Rds    sds   ds    1k
 
 * ---------------------------------------------------------------- channel
 * The deck adds the OTA, whose output joins cg directly or through a probe.
-Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp ib_osc lewstim_core
+Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp lewstim_core
 Xbridge vdd 0 e1 e2 sink p1 p2 n1 n2 ds lewstim_hbridge
 XCe1   e1    0     cparasitic c=0.3p
 XCe2   e2    0     cparasitic c=0.3p
 Vrep   rep   0     {vdd/2}
 Vicmp  vdd   ib_cmp 0
-Viosc  vdd   ib_osc 0
 
 * ---------------------------------------------------------------- electrode
 * vcell stands for charge left on the electrode's series capacitance.

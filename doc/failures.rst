@@ -227,7 +227,15 @@ trapezoidal rule after them, switched with stop and resume, took more
 iterations in 60 us than the whole record had taken. The startup bench
 therefore keeps its analog clock, Gear at reltol 1e-4 and the segmented
 ramps, which passed all twelve runs in each earlier CI, and its CPU time stays
-at about 350 s a run (signoff/pending).
+at 350 to 520 s a run, depending on the load beside it (signoff/pending).
+
+Every run above had a 2.4 uA bias tap for the pump oscillator added to the
+core, its cascode gate on ibias and its drain returned to vdd. A clean-clone
+CI run of the Gear deck with that tap also stopped at 5.855 us at fast,
+ibias_scale 0.9, at the ibias node, a run that had passed in every earlier
+CI without it. The tap is therefore left out of the core until the
+oscillator joins the channel, and the trapezoidal rule was not tried again
+without it.
 
 3. Block benches and crossings
 ==============================

@@ -446,7 +446,7 @@ def draw_vss_mesh(canvas, wiring, x1, x2, y1, y2, vss_bus, array_top):
 # ------------------------------------------------------------------------------
 
 PORTS = ("vdd vss ibias trim4 trim3 trim2 trim1 trim0 half code5 code4 code3 code2 code1 code0 "
-         "sink_en rep_en cg x sink rep vxref ib_ota ib_cmp ib_osc").split()
+         "sink_en rep_en cg x sink rep vxref ib_ota ib_cmp").split()
 
 TRACK_WIDTHS = {"vss": 1.2, "vdd": 1.2, "x": 1.0, "sink": 1.0}
 BUS_WIDTHS   = {"vss": 3.0, "vdd": 2.0, "x": 2.0, "sink": 2.0}
@@ -523,14 +523,13 @@ def dac_rows(x0):
 
 # ---------------------------------------------------------------- trim array
 # Every device here is built from 1 um x 12 um fingers. The input diode, the
-# base and the three bias taps are split into one parallel part a row, so each
+# base and the two bias taps are split into one parallel part a row, so each
 # row holds a slice of each and the rows' gradient averages out.
 TRIM_PARTS = {
     "XMin": ("gin", [5, 5, 5, 5, 5, 5, 5, 6]),
     "XMtb": ("tb",  [6, 6, 6, 6, 6, 6, 7, 7]),
     "XMbo": ("bo",  [2, 3, 2, 3, 2, 3, 3, 2]),
     "XMbc": ("bc",  [3, 2, 3, 2, 3, 2, 3, 2]),
-    "XMbs": ("bs",  [1, 1, 2, 1, 1, 2, 1, 1]),
 }
 
 TRIM_UNITS = ([(f"t4{c}", "trim4") for c in "abcdefghijklmnop"]
@@ -559,7 +558,7 @@ def trim_rows(x0):
         units = [unit(name, gate) for name, gate in dealt[r]]
         half = (len(units) + 1) // 2
         devices = [dummy(f"XDtl{r}", 1.0, 12.0, 1), part("XMin")] + units[:half]
-        devices += [part("XMtb")] + units[half:] + [part("XMbo"), part("XMbc"), part("XMbs"), dummy(f"XDtr{r}", 1.0, 12.0, 1)]
+        devices += [part("XMtb")] + units[half:] + [part("XMbo"), part("XMbc"), dummy(f"XDtr{r}", 1.0, 12.0, 1)]
         rows.append(Row(f"trim{r}", devices, x0=x0))
     return rows
 
@@ -580,7 +579,6 @@ def bias_rows(x0):
         Device("XSbo",  1.0,  0.45, 1, ["bos", "ib_ota"],        "sink_en", gap=1.0),
         Device("XMbcc", 4.0,  1.0,  1, ["bc", "bcs"],            "ibias", gap=1.0),
         Device("XSbc",  1.0,  0.45, 1, ["bcs", "ib_cmp"],        "rep_en", gap=1.0),
-        Device("XMbsc", 4.0,  1.0,  1, ["bs", "ib_osc"],         "ibias", gap=1.0),
         Device("XMrc",  10.0, 1.0,  1, ["vxref", "vg"],          "vc",    gap=1.0),
         Device("XMca",  1.25, 1.0,  1, ["vq", "vc"],             "vc",    gap=1.0),
         Device("XMcb",  0.5,  4.0,  1, ["vss", "vq"],            "vc",    gap=1.0),

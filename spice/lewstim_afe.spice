@@ -33,10 +33,8 @@ XLds   vdd vddd vss dis        hdis    lewstim_levelup
 XLcmp  vddd vss hcmp cmp               lewstim_leveldown
 
 * ---------------------------------------------------------------- sink
-* The pump oscillator's bias tap (last core port) returns to vdd until the
-* oscillator and pump join the channel.
 Xcore  vdd vss ibias ht4 ht3 ht2 ht1 ht0 hhalf hc5 hc4 hc3 hc2 hc1 hc0
-+      hsink hcal cg x sink iref vxref ib_ota ib_cmp vdd            lewstim_core
++      hsink hcal cg x sink iref vxref ib_ota ib_cmp                lewstim_core
 Xota   vdd vss vxref x cg ib_ota hsink                              lewstim_ota
 
 * ---------------------------------------------------------------- bridge

@@ -4,7 +4,7 @@
 
 .subckt lewstim_core vdd vss ibias trim4 trim3 trim2 trim1 trim0 half
 + code5 code4 code3 code2 code1 code0 sink_en rep_en cg x sink rep vxref
-+ ib_ota ib_cmp ib_osc
++ ib_ota ib_cmp
 
 * ---------------------------------------------------------------- input mirror
 * ibias (10 uA) sets 0.244 uA in every 1 um finger of the 12 um long mirror
@@ -125,8 +125,6 @@ XSbo   ib_ota sink_en bos vss sg13_hv_nmos w=1u l=0.45u
 XMbc   bc   gin  vss  vss  sg13_hv_nmos w=20u   l=12u  ng=20   $ 4.9 uA for the comparator
 XMbcc  bcs  ibias bc  vss  sg13_hv_nmos w=4u    l=1u
 XSbc   ib_cmp rep_en bcs vss sg13_hv_nmos w=1u  l=0.45u
-XMbs   bs   gin  vss  vss  sg13_hv_nmos w=10u   l=12u  ng=10   $ 2.4 uA for the pump oscillator
-XMbsc  ib_osc ibias bs vss sg13_hv_nmos w=4u    l=1u           $ no switch, the oscillator parts its own diode
 
 * ---------------------------------------------------------------- DAC array
 * 16 uA units of 90 um2 (about 0.5 % sigma at 0.3 V overdrive), each with a

@@ -64,7 +64,13 @@ XLpe   vdd vddd 0 pep  hpe  lewstim_levelup
 
 * ---------------------------------------------------------------- channel
 * The replica is disabled, so its drain and the comparator tap go to rails.
-Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 hse re cg x sink rep vxref ib_ota ib_cmp ib_osc lewstim_core
+Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 hse re cg x sink rep vxref ib_ota ib_cmp lewstim_core
+
+* The core has no oscillator tap yet, so a mirror of 2.4 uA from the bench
+* bias stands in for it.
+Bitap  vdd    tapg   i = {2.4u*ibias_scale}
+XMtd   tapg   tapg   0  0  sg13_hv_nmos w=2u l=2u ng=1
+XMtap  ib_osc tapg   0  0  sg13_hv_nmos w=2u l=2u ng=1
 Xota   vdd 0 vxref x cg ib_ota hse                                lewstim_ota
 Xbridge vdd 0 vhv vsw e1 e2 sink hp1 hp2 hn1 hn2 hds              lewstim_hbridge
 Xosc   vdd 0 ib_osc hpe ph1 ph2                                   lewstim_osc

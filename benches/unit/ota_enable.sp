@@ -9,7 +9,6 @@
 vdd    vdd   0     {vdd}
 ibias  vdd   ibias {10u*ibias_scale}
 vicmp  vdd   ib_cmp 0
-viosc  vdd   ib_osc 0
 vrep   rep   0     {vdd/2}
 
 * ---------------------------------------------------------------- logic inputs
@@ -55,7 +54,7 @@ rn2    sn2   n2    1k
 rds    sds   ds    1k
 
 * ---------------------------------------------------------------- channel into 1 kOhm
-xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp ib_osc lewstim_core
+xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 se re cg x sink rep vxref ib_ota ib_cmp lewstim_core
 xota   vdd 0 vxref x cg ib_ota se lewstim_ota
 xbr    vdd 0 e1 e2 sink p1 p2 n1 n2 ds lewstim_hbridge
 xce1   e1    0     cparasitic c=0.3p

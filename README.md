@@ -45,7 +45,7 @@ script under layout/.
 
 | Cell | Contents | Layout |
 |---|---|---|
-| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps (OTA, comparator, 2.4 uA for the pump oscillator) | layout/lewstim_core.py, 92198 um2 |
+| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps | layout/lewstim_core.py, 88021 um2 |
 | lewstim_ota | PMOS-input folded-cascode OTA, cap_cmim compensation, output clamp when disabled | layout/lewstim_ota.py, 6549 um2 |
 | lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock | schematic only |
 | lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch | schematic only |
@@ -58,7 +58,7 @@ own decks under benches/hv, run by hand through benches/hv/lewstim_hv.toml.
 
 | Cell (spice/hv) | Contents | State |
 |---|---|---|
-| lewstim_osc | current-starved five-stage ring from the core's tap, complementary phases | 19.9 MHz at tt; ring nodes kicked above vdd at enable and disable |
+| lewstim_osc | current-starved five-stage ring biased from a core tap (a bench mirror stands in for it), complementary phases | 19.9 MHz at tt; ring nodes kicked above vdd at enable and disable |
 | lewstim_pump | vsw follower in an isolated p-well, cross-coupled doubler with 100 pF flying capacitors, drivers from vsw, bypass PMOS with its gate in [vsw, vhv], bleeder | headroom closed at slow and slow_cold; stress rule, operating point and time steps open |
 | lewstim_hbridge (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; compliance operating point at slow and overshoot at fast open |
 

@@ -239,7 +239,7 @@ fix and the covering test.
        .ci/run.
      - .ci/run prints wall time and CPU. dnl and trim sweep in sixteenths
        of a code without gmin stepping (doc/failures.rst, 2.10). The startup
-       bench still takes 350 to 520 s a run, over 300 s: a clock without
+       bench still takes 466 to 604 s a run, over 300 s: a clock without
        analog edges and the trapezoidal rule were tried and not kept
        (2.11, 2.12); pending.
    * - 25

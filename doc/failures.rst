@@ -227,7 +227,7 @@ trapezoidal rule after them, switched with stop and resume, took more
 iterations in 60 us than the whole record had taken. The startup bench
 therefore keeps its analog clock, Gear at reltol 1e-4 and the segmented
 ramps, which passed all twelve runs in each earlier CI, and its CPU time stays
-at 350 to 520 s a run, depending on the load beside it (signoff/pending).
+at 466 to 604 s a run in a clean-clone CI run (signoff/pending).
 
 Every run above had a 2.4 uA bias tap for the pump oscillator added to the
 core, its cascode gate on ibias and its drain returned to vdd. A clean-clone

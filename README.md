@@ -65,7 +65,9 @@ own decks under benches/hv, run by hand through benches/hv/lewstim_hv.toml.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 3afae50, which ran `signoff run` on both configurations. The corners
+commit a3a81ed, which ran `signoff run` on the three configurations, and
+equals the figure of the earlier run of 3afae50 unless the table says
+otherwise. The corners
 are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V,
 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30 fixed-seed
 samples at tt.
@@ -108,7 +110,7 @@ value over its runs.
 | model_trim_steps, trim step error from the model's weights (own row) | model | 4 corners | 0.5 step | 0.014 step (slow) | met |
 | ctrl_bench, controller testbench around the model | ctrl_bench (Icarus) | once | 0 | 0 (155 calibrations, 8 pulses, 10 resets) | met |
 | ctrl_route, routing violations | ctrl_flow | once | 0 | 0 | met |
-| ctrl_setup_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 9.637 ns (slow) | met |
+| ctrl_setup_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 9.633 ns (slow; 9.637 ns before the HV mode outputs) | met |
 | ctrl_hold_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 0.102 ns (fast) | met |
 
 The drawn sink's configuration, signoff/lewstim_sink.toml, gave SIGNOFF PASS
@@ -121,26 +123,29 @@ in the same run. Its rows are given in the table below.
 | sink_stability, the two extracted cells with resistor loads | 84.3 to 85.6 deg over the four corners, limit 50 deg |
 | planted fault layout_switch_gate | caught by LVS |
 
-The channel's verdict was SIGNOFF PASS, the first for this configuration:
-every row was met, and the three planted faults of the channel
-(unreset_busy, discharge_gate_parity and trim_unit_length) were caught. The
-last is a trim unit drawn and entered at half its length, which bends the
-trim table; it reaches the model through its trim weights, and the row
-model_trim_steps fails at every corner. In that run signoff/pending held
-only the project's own row for the datasheet, which doc/datasheet.rst now
-closes, so the file is empty. The stretch row cal_mismatch_stretch is
-printed as missed and gates nothing.
+The channel's verdict was SIGNOFF OPEN: every row of Part 1 was met and the
+three planted faults of the channel (unreset_busy, discharge_gate_parity and
+trim_unit_length) were caught, and the only failing items were the three
+locked rows of the high-compliance mode, which stand in signoff/pending
+because that mode is not in the channel yet. The amplitude memory's
+configuration, signoff/lewstim_mem.toml, gave SIGNOFF OPEN with both of its
+rows pending. The stretch row cal_mismatch_stretch is printed as missed by
+one of 30 samples (+1.08 %) and gates nothing.
 
-The startup bench prints its CPU time (cpu_s) and its accepted time points
-(timepoints). In that CI run its 12 runs took 305 to 459 s of CPU (348 s at
-tt, ibias_scale 1.0) and 9576 to 10141 time points, with eight runs sharing
-the cores. Its time-out is 30 minutes. The model bench took 85 to 104 s of
-CPU a corner and the controller's flow 190 s of wall time. The whole CI run
-took 1618 s (27 minutes) of wall time on 8 cores. The plan's 300 s per
-startup run is not reached. The time floor is set by the analog clock's
-edges, about 30 time points per microsecond in the quiet phases, and by the
-Gear integration at reltol 1e-4 that the supply ramp and calibration need
-at fast (doc/failures.rst, sections 2.4 and 2.9).
+The whole CI run took 1880 s of wall time on 8 cores and 9530 s (158
+minutes) of CPU, which .ci/run now prints; the run of 3afae50 took 162
+CPU-minutes. The dnl and trim benches no longer fall back to gmin stepping
+at every unit turn-off (doc/failures.rst, 2.10): in hand runs at tt one dnl
+sample took 13 s and one trim run 9 s of ngspice time, against 63 s and 34 s
+a run in the run of 3afae50. The startup bench, whose 12
+runs take 9576 to 10141 accepted time points as before, took 466 to 604 s
+of CPU a run with the rest of CI beside it (305 to 459 s in the run of
+3afae50). That is over the 300 s allowed a run and stands in
+signoff/pending (startup_cpu), with the clock and integration attempts that
+did not hold in doc/failures.rst, sections 2.11 and 2.12. The startup
+measurement prints both phase lengths; every run gave 50000 ns for each.
+The bench's time-out is 30 minutes. The model bench and the controller's
+flow were not changed.
 
 The static calibration search and the startup bench were compared once
 outside CI at tt. calsearch without mismatch ends on trim code 15 with

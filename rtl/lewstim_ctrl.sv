@@ -11,8 +11,9 @@ module lewstim_ctrl #(
     parameter int SWAP_CYCLES      = 1,
     parameter int TAIL_CYCLES      = 2,
     parameter int BYPASS_CYCLES    = 1,
-    parameter int WARMUP_CYCLES    = 8,
-    parameter int EXIT_CYCLES      = 4
+    parameter int WARMUP_CYCLES    = 1,
+    parameter int DRAIN_CYCLES     = 1,
+    parameter int RELEASE_CYCLES   = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -57,7 +58,8 @@ module lewstim_ctrl #(
     TAIL,
     HV_BYPASS,
     HV_WARMUP,
-    HV_EXIT
+    HV_DRAIN,
+    HV_RELEASE
   } state_t;
 
   localparam logic [5:0] FULL_SCALE = 6'd63;
@@ -209,14 +211,22 @@ module lewstim_ctrl #(
 
       TAIL:
         if (expired && hv_held) begin
-          state_next = HV_EXIT;
-          count_next = 8'(EXIT_CYCLES - 1);
+          state_next = HV_DRAIN;
+          count_next = 8'(DRAIN_CYCLES - 1);
         end else if (expired) begin
           state_next = OFF;
         end
 
-      // HV exit: pump off and bypass on, then vsw off
-      HV_EXIT:
+      // HV exit: pump off and bypass on while vhv drains into vdd, then hv_en
+      // off while vsw is pulled to vss. The release stays busy, so the next
+      // pulse never starts with vsw still up.
+      HV_DRAIN:
+        if (expired) begin
+          state_next = HV_RELEASE;
+          count_next = 8'(RELEASE_CYCLES - 1);
+        end
+
+      HV_RELEASE:
         if (expired) state_next = OFF;
 
       default: state_next = OFF;
@@ -234,13 +244,15 @@ module lewstim_ctrl #(
   wire bridging    = (state_next == ENTRY) | (state_next == PHASE_A) | (state_next == SWAP) |
                      (state_next == PHASE_B) | (state_next == TAIL);
 
-  // The bypass opens a cycle before vsw and the pump start, and closes with
-  // the pump stopping, four cycles before vsw is released.
+  // The bypass opens a cycle before vsw and the pump start. The pump runs
+  // through every bridge state of an HV pulse, since park draws the sink's
+  // current from vhv, and stops with the bypass closing on the edge that
+  // turns the bridge off.
   wire pumping     = (state_next == HV_WARMUP) | (bridging & hv_next);
-  wire boosted     = pumping | (state_next == HV_EXIT);
+  wire boosted     = pumping | (state_next == HV_DRAIN);
 
   // busy covers the HV entry and exit as well, since requests are ignored there.
-  wire pulsing     = bridging | boosted | (state_next == HV_BYPASS);
+  wire pulsing     = bridging | boosted | (state_next == HV_BYPASS) | (state_next == HV_RELEASE);
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -284,7 +296,7 @@ module lewstim_ctrl #(
         PHASE_A: {p1, p2, n1, n2, dis, sink_en} <= 6'b1001_01;
         SWAP:    {p1, p2, n1, n2, dis, sink_en} <= 6'b0101_01;
         PHASE_B: {p1, p2, n1, n2, dis, sink_en} <= 6'b0110_01;
-        OFF, HV_BYPASS, HV_WARMUP, HV_EXIT:
+        OFF, HV_BYPASS, HV_WARMUP, HV_DRAIN, HV_RELEASE:
                  {p1, p2, n1, n2, dis, sink_en} <= 6'b0011_10;
         default: {p1, p2, n1, n2, dis, sink_en} <= 6'b1010_01;
       endcase

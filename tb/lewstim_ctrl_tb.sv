@@ -22,9 +22,12 @@ module lewstim_ctrl_tb;
   localparam int  CAL_LIMIT = 40;       // cycles, reset release to cal_done
   localparam int  HOLD      = 2;        // cycles, trim change to release of the comparison node
   localparam int  QUIET     = 20;       // cycles watched after an ignored request
-  localparam int  TIMEOUT   = 600;      // cycles, longest pulse is 531 in HV mode
-  localparam int  WARMUP    = 8;        // cycles, pump start to park1
-  localparam int  EXIT      = 4;        // cycles, pump off to hv_en off
+  localparam int  TIMEOUT   = 600;      // cycles, longest pulse is 522 in HV mode
+  localparam int  ENTRY     = 5;        // cycles, park1 before phase A
+  localparam int  BYPASS    = 1;        // cycles, bypass off before the pump starts
+  localparam int  WARMUP    = 1;        // cycles, pump start to park1
+  localparam int  DRAIN     = 1;        // cycles, pump off to hv_en off
+  localparam int  RELEASE   = 1;        // cycles, hv_en off to the end of busy
 
   // bridge states
   localparam int OFF   = 0;
@@ -35,19 +38,20 @@ module lewstim_ctrl_tb;
   localparam int BAD   = 5;
 
   // controller states, in the order of the RTL's state_t
-  localparam int S_OFF       = 0;
-  localparam int S_SETTLE    = 1;
-  localparam int S_HOLD      = 2;
-  localparam int S_INTEGRATE = 3;
-  localparam int S_STROBE    = 4;
-  localparam int S_ENTRY     = 5;
-  localparam int S_PHASE_A   = 6;
-  localparam int S_SWAP      = 7;
-  localparam int S_PHASE_B   = 8;
-  localparam int S_TAIL      = 9;
-  localparam int S_HV_BYPASS = 10;
-  localparam int S_HV_WARMUP = 11;
-  localparam int S_HV_EXIT   = 12;
+  localparam int S_OFF        = 0;
+  localparam int S_SETTLE     = 1;
+  localparam int S_HOLD       = 2;
+  localparam int S_INTEGRATE  = 3;
+  localparam int S_STROBE     = 4;
+  localparam int S_ENTRY      = 5;
+  localparam int S_PHASE_A    = 6;
+  localparam int S_SWAP       = 7;
+  localparam int S_PHASE_B    = 8;
+  localparam int S_TAIL       = 9;
+  localparam int S_HV_BYPASS  = 10;
+  localparam int S_HV_WARMUP  = 11;
+  localparam int S_HV_DRAIN   = 12;
+  localparam int S_HV_RELEASE = 13;
 
   // supply modes, from hv_en, byp and pump_en
   localparam int NORMAL     = 0;
@@ -55,6 +59,7 @@ module lewstim_ctrl_tb;
   localparam int PUMPING    = 2;
   localparam int DRAINING   = 3;
   localparam int MIXED      = 4;
+  localparam int RELEASING  = 5;
 
   // ------------------------------------------------------------------------------
   // Controller and channel
@@ -226,6 +231,7 @@ module lewstim_ctrl_tb;
       BYPASS_OFF: return "bypass off";
       PUMPING:    return "pumping";
       DRAINING:   return "draining";
+      RELEASING:  return "releasing";
       default:    return "mixed";
     endcase
   endfunction
@@ -312,7 +318,8 @@ module lewstim_ctrl_tb;
     if (armed && cal_done) begin
       if (cal_active | cmp_rst | cmp_clk) fail("comparator request after cal_done");
       if (half !== 1'b1) fail("half unit off after cal_done");
-      if (busy !== (bridge() != OFF || mode() != NORMAL)) fail("busy does not match the bridge and mode");
+      if (busy !== (bridge() != OFF || mode() != NORMAL || dut.state == S_HV_RELEASE))
+        fail("busy does not match the bridge and mode");
     end
 
   // ------------------------------------------------------------------------------
@@ -323,8 +330,13 @@ module lewstim_ctrl_tb;
   // back to normal, or jump to normal while reset is asserted. A skew between
   // two of them shows as a mixed state or a skipped step. The bridge may
   // only conduct in normal mode or with the pump running.
-  int mode_last = NORMAL;
+  int  mode_last = NORMAL;
+  real t_bridge  = 0.0;
 
+  always @(p1 or p2 or n1 or n2 or dis or sink_en) t_bridge = $realtime;
+
+  // Every step is taken with the bridge off and the sink disabled, and the
+  // pump stops on the very edge that turns the bridge off.
   always @(hv_en or byp or pump_en or rst_n)
     if (armed) begin
       #0.001;
@@ -335,8 +347,25 @@ module lewstim_ctrl_tb;
               (mode_last == PUMPING && mode() == DRAINING) || (mode_last == DRAINING && mode() == NORMAL) ||
               (rst_n !== 1'b1 && mode() == NORMAL)))
           fail($sformatf("mode step from %s to %s", mode_name(mode_last), mode_name(mode())));
+        if (rst_n === 1'b1 && bridge() != OFF)
+          fail($sformatf("mode step from %s to %s with the bridge in %s",
+                         mode_name(mode_last), mode_name(mode()), name(bridge())));
+        if (rst_n === 1'b1 && mode_last == PUMPING && mode() == DRAINING && $realtime - t_bridge > 0.01)
+          fail($sformatf("pump stopped %0.3f ns after the bridge turned off", $realtime - t_bridge - 0.001));
         mode_last = mode();
       end
+    end
+
+  // In an HV pulse the pump runs in every bridge state but off, since park
+  // draws the sink's current from vhv.
+  always @(p1 or p2 or n1 or n2 or dis or sink_en or pump_en)
+    if (armed && rst_n === 1'b1) begin
+      #0.001;
+      if (dut.hv_held && bridge() != OFF && pump_en !== 1'b1)
+        fail($sformatf("pump_en low in %s of an HV pulse", name(bridge())));
+      if (dut.hv_held && bridge() == OFF && pump_en === 1'b1 && busy === 1'b1 && mode() == PUMPING &&
+          dut.state != S_HV_WARMUP)
+        fail("pump_en high with the bridge off outside the warm-up");
     end
 
   always @(negedge clk)
@@ -482,6 +511,53 @@ module lewstim_ctrl_tb;
     if (requests_in[state] == seen) fail($sformatf("no request reached the controller in %s", label));
   endtask
 
+  // Cycle of an HV pulse in which a state begins, counted from the cycle
+  // after the accepting edge.
+  function automatic int hv_cycle(input int state, input int cycles);
+    case (state)
+      S_HV_BYPASS:  return 0;
+      S_HV_WARMUP:  return BYPASS;
+      S_ENTRY:      return BYPASS + WARMUP;
+      S_HV_DRAIN:   return BYPASS + WARMUP + ENTRY + 2 * cycles + 3;
+      S_HV_RELEASE: return BYPASS + WARMUP + ENTRY + 2 * cycles + 3 + DRAIN;
+      default:      return BYPASS + WARMUP + ENTRY + 2 * cycles + 3 + DRAIN + RELEASE;
+    endcase
+  endfunction
+
+  // An HV request one cycle long, then one-cycle requests timed to reach the
+  // controller in cycles first and second of the pulse (none if negative). A
+  // request that rises after the negative edge in cycle c - 2 is read at the
+  // edge that ends cycle c. With normal_last the last request asks for a
+  // normal pulse, and its rise time goes to t_next.
+  real t_next = 0.0;
+
+  task automatic hv_requests(input logic [5:0] amplitude, input logic [7:0] cycles,
+                             input int first, input int second, input bit normal_last);
+    real start;
+    amp   = amplitude;
+    width = cycles;
+    hv    = 1'b1;
+    @(negedge clk);
+    #(0.137 * TCLK) pulse = 1'b1;
+    start     = $realtime;
+    t_request = start;
+    #(TCLK) pulse = 1'b0;
+    if (first >= 0) begin
+      #(start + (first + 1) * TCLK - $realtime);
+      if (normal_last && second < 0) hv = 1'b0;
+      pulse  = 1'b1;
+      t_next = $realtime;
+      #(TCLK) pulse = 1'b0;
+    end
+    if (second >= 0) begin
+      #(start + (second + 1) * TCLK - $realtime);
+      if (normal_last) hv = 1'b0;
+      pulse  = 1'b1;
+      t_next = $realtime;
+      #(TCLK) pulse = 1'b0;
+    end
+  endtask
+
   task automatic expect_quiet(input string reason);
     repeat (QUIET) begin
       @(negedge clk);
@@ -505,10 +581,16 @@ module lewstim_ctrl_tb;
       fail($sformatf("sink current %0.3f uA at amp %0d", chan.i_sink * 1e6, amplitude));
   endtask
 
+  // The mode of a cycle, with the release after an HV exit (normal outputs,
+  // bridge off, still busy) told apart from normal mode.
+  function automatic int stage();
+    return (mode() == NORMAL && bridge() == OFF && busy === 1'b1) ? RELEASING : mode();
+  endfunction
+
   // Record the bridge and the mode as runs sampled mid-cycle. A normal pulse
   // is park1 5, A width, park2 1, B width, park1 2; an HV pulse wraps it in
-  // bypass off 1 and pumping WARMUP with the bridge off, pumping through the
-  // pulse, and draining EXIT with the bridge off.
+  // bypass off BYPASS and pumping WARMUP with the bridge off, pumping through
+  // the pulse, then draining DRAIN and releasing RELEASE with the bridge off.
   task automatic expect_pulse(input logic [5:0] amplitude, input int cycles, input bit boosted = 1'b0);
     int  state_run[0:15];
     int  mode_run[0:15];
@@ -522,11 +604,11 @@ module lewstim_ctrl_tb;
 
     wanted = 0;
     if (boosted) begin
-      want_state[0] = OFF;   want_mode[0] = BYPASS_OFF; want_length[0] = 1;
+      want_state[0] = OFF;   want_mode[0] = BYPASS_OFF; want_length[0] = BYPASS;
       want_state[1] = OFF;   want_mode[1] = PUMPING;    want_length[1] = WARMUP;
       wanted = 2;
     end
-    want_state[wanted+0] = PARK1; want_length[wanted+0] = 5;
+    want_state[wanted+0] = PARK1; want_length[wanted+0] = ENTRY;
     want_state[wanted+1] = A;     want_length[wanted+1] = cycles;
     want_state[wanted+2] = PARK2; want_length[wanted+2] = 1;
     want_state[wanted+3] = B;     want_length[wanted+3] = cycles;
@@ -534,8 +616,9 @@ module lewstim_ctrl_tb;
     for (int i = wanted; i < wanted + 5; i++) want_mode[i] = boosted ? PUMPING : NORMAL;
     wanted += 5;
     if (boosted) begin
-      want_state[wanted] = OFF; want_mode[wanted] = DRAINING; want_length[wanted] = EXIT;
-      wanted++;
+      want_state[wanted]   = OFF; want_mode[wanted]   = DRAINING;  want_length[wanted]   = DRAIN;
+      want_state[wanted+1] = OFF; want_mode[wanted+1] = RELEASING; want_length[wanted+1] = RELEASE;
+      wanted += 2;
     end
 
     waited = 0;
@@ -550,9 +633,9 @@ module lewstim_ctrl_tb;
 
     runs   = 0;
     charge = 0.0;
-    while ((bridge() != OFF || mode() != NORMAL) && waited < TIMEOUT) begin
+    while ((bridge() != OFF || stage() != NORMAL) && waited < TIMEOUT) begin
       state = bridge();
-      now   = mode();
+      now   = stage();
       if (state != OFF && code !== amplitude)
         fail($sformatf("code %0d in %s, expected %0d", code, name(state), amplitude));
       if (state == OFF && code !== 6'd0)
@@ -590,7 +673,7 @@ module lewstim_ctrl_tb;
 
     // pulse rises 0.137 cycles after a negative edge: two synchroniser
     // edges, then the accepting edge
-    latency = (2.5 - 0.137 + (boosted ? 1 + WARMUP : 0)) * TCLK;
+    latency = (2.5 - 0.137 + (boosted ? BYPASS + WARMUP : 0)) * TCLK;
     if (t_park1 - t_request > latency + 1.0 || t_park1 - t_request < latency - 1.0)
       fail($sformatf("park1 %0.1f cycles after the request, expected %0.1f",
                      (t_park1 - t_request) / TCLK, latency / TCLK));
@@ -738,7 +821,7 @@ module lewstim_ctrl_tb;
 
     // hv changed during warm-up and during phase A, and read at the next request
     request(6'd40, 8'd30);
-    hv <= #(6.0 * TCLK) 1'b0;
+    hv <= #(3.8 * TCLK) 1'b0;
     expect_pulse(6'd40, 30, 1'b1);
     request(6'd40, 8'd30);
     expect_pulse(6'd40, 30);
@@ -752,15 +835,44 @@ module lewstim_ctrl_tb;
     request(6'd40, 8'd30);
     expect_pulse(6'd40, 30, 1'b1);
 
-    // requests during warm-up, during the pulse and during exit
+    // requests during warm-up, drain, park1 entry and release, which the
+    // pulse ignores; the bypass cycle is too short for a second request
+    begin
+      int seen[0:15];
+      foreach (seen[i]) seen[i] = requests_in[i];
+      fork
+        expect_pulse(6'd33, 20, 1'b1);
+        hv_requests(6'd33, 8'd20, hv_cycle(S_HV_WARMUP, 20), hv_cycle(S_HV_DRAIN, 20), 1'b0);
+      join
+      expect_quiet("requests during HV warm-up and drain");
+      fork
+        expect_pulse(6'd33, 20, 1'b1);
+        hv_requests(6'd33, 8'd20, hv_cycle(S_ENTRY, 20), hv_cycle(S_HV_RELEASE, 20), 1'b0);
+      join
+      expect_quiet("requests during HV park1 entry and release");
+      if (requests_in[S_HV_WARMUP] == seen[S_HV_WARMUP]) fail("no request reached the controller in warm-up");
+      if (requests_in[S_HV_DRAIN] == seen[S_HV_DRAIN]) fail("no request reached the controller in drain");
+      if (requests_in[S_ENTRY] == seen[S_ENTRY]) fail("no request reached the controller in HV park1 entry");
+      if (requests_in[S_HV_RELEASE] == seen[S_HV_RELEASE]) fail("no request reached the controller in release");
+    end
+
+    // a normal pulse requested to arrive on the first edge after the release,
+    // and an HV pulse right after a normal one
+    fork
+      expect_pulse(6'd63, 10, 1'b1);
+      hv_requests(6'd63, 8'd10, hv_cycle(S_OFF, 10), -1, 1'b1);
+    join
+    t_request = t_next;
+    expect_pulse(6'd63, 10);
+    hv = 1'b1;
+    request(6'd63, 8'd10);
+    expect_pulse(6'd63, 10, 1'b1);
+
+    // requests during the pulse itself
     request(6'd33, 8'd20);
     fork
       expect_pulse(6'd33, 20, 1'b1);
-      begin
-        request_in(S_HV_WARMUP, "warm-up");
-        request_in(S_PHASE_B, "phase B");
-        request_in(S_HV_EXIT, "exit");
-      end
+      request_in(S_PHASE_B, "phase B");
     join
     expect_quiet("requests during an HV pulse");
 
@@ -813,7 +925,9 @@ module lewstim_ctrl_tb;
     request(6'd63, 8'd20);
     reset_in(S_TAIL, "HV park1 tail");
     request(6'd63, 8'd20);
-    reset_in(S_HV_EXIT, "HV exit");
+    reset_in(S_HV_DRAIN, "HV drain");
+    request(6'd63, 8'd20);
+    reset_in(S_HV_RELEASE, "HV release");
     request(6'd63, 8'd50);
     expect_pulse(6'd63, 50, 1'b1);
     hv = 1'b0;

@@ -18,6 +18,13 @@ xmpb    xb    x     vdd   vdd  sg13_hv_pmos w=0.3u l=2u     $ matched to xmpa
 xmk     xb    x     vss   vss  sg13_hv_nmos w=0.3u l=0.45u  $ power-up keeper, minimum
 xmcx    vdd   x     vdd   vdd  sg13_hv_pmos w=1u   l=1u     $ capacitor to vdd, x follows a ramp into a light load
 
+* xmna lets go of x before xmpa takes it, and the input edge kicks x below
+* vss. xmkx holds x low until xb has fallen. xb gets the same kick from xmnb
+* and carries more capacitance instead, since a load on x would slow the
+* falling output and widen the bridge's high-side overlap.
+xmkx    x     xb    vss   vss  sg13_hv_nmos w=0.3u l=0.45u  $ matched to xmk
+xmclb   vss   xb    vss   vss  sg13_hv_nmos w=2u   l=2u     $ 18 fF to vss, xb stays low at power-up
+
 * ---------------------------------------------------------------- output buffer
 * y is taken from x through one inverter. x follows vdd through xmpa during a
 * ramp, so the output pmos gets almost no gate drive while vdd is still low.

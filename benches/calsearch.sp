@@ -79,5 +79,6 @@ let cal_error_pct = (i(vmeter)/1.008e-3 - 1)*100
 echo "cal_trim = $&final"
 echo "cal_full_scale_ma = $&full_scale_ma"
 echo "cal_error_pct = $&cal_error_pct"
+rusage totiter traniter
 .endc
 .end

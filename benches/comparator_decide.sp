@@ -168,5 +168,6 @@ let excess_na = excess
 let decided_high = decision
 setscale row
 wrdata comparator.txt prior_decision excess_na decided_high
+rusage totiter traniter
 .endc
 .end

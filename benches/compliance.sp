@@ -48,4 +48,5 @@ op
 let ib_high[0] = -i(vmeter)
 setscale row
 wrdata compliance.txt ia_low ia_high ib_low ib_high
+rusage totiter traniter
 .endc

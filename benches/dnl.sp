@@ -18,4 +18,5 @@ end
 let dac_code = vector(64)
 setscale dac_code
 wrdata dnl.txt iout
+rusage totiter traniter
 .endc

@@ -105,5 +105,6 @@ let cond_n1 = 1e6*(i(vin1) - i(vjn1))
 let cond_n2 = 1e6*(i(vin2) - i(vjn2))
 let cond_d  = 1e6*(i(vid) - i(vjd))
 wrdata hbridge.txt cond_p1 cond_p2 cond_n1 cond_n2 cond_d
+rusage totiter traniter
 .endc
 .end

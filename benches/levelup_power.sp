@@ -62,5 +62,6 @@ save as vdd1 vdd2 vdd3 vdd4 vddd1 vddd2 vddd3 vddd4 yh1 yh2 yh3 yh4 yl1 yl2 yl3 
 tran 10n 56u 0 20n
 let a = as
 wrdata levelup.txt a vdd1 vdd2 vdd3 vdd4 vddd1 vddd2 vddd3 vddd4 yh1 yh2 yh3 yh4 yl1 yl2 yl3 yl4
+rusage totiter traniter
 .endc
 .end

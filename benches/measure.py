@@ -256,23 +256,40 @@ def commands(table, length):
     return [column(table, "sig_" + name, length) for name in ("p1", "p2", "n1", "n2")]
 
 
-def phase_windows(times, table, threshold):
+def phase_windows(times, table, threshold, shortest=HALF_CYCLE):
     """(start, stop) of every phase A and every phase B, from the low-side change to the high-side hand-over."""
     p1, p2, n1, n2 = commands(table, len(times))
     phase_a = [min(high, low) for high, low in zip(p1, n2)]
     phase_b = [min(high, low) for high, low in zip(p2, n1)]
 
     # Two commands that swap on one clock edge cross above the threshold for a
-    # few picoseconds. A phase lasts at least one 1 us cycle, so a window under
-    # half a cycle is such a crossing and is dropped.
-    return windows(times, phase_a, threshold, HALF_CYCLE), windows(times, phase_b, threshold, HALF_CYCLE)
+    # few picoseconds. A phase lasts at least one 1 us cycle (a bench state at
+    # least 100 ns), so a window under half of that is such a crossing and is
+    # dropped.
+    return windows(times, phase_a, threshold, shortest), windows(times, phase_b, threshold, shortest)
 
 
-def first_pulse(times, table, threshold):
-    """Phase A, phase B and the span from park1 before A to the end of park1 after B, of the first whole pulse."""
+def park1_windows(times, table, threshold, shortest=HALF_CYCLE):
     p1, _, n1, _ = commands(table, len(times))
-    a_windows, b_windows = phase_windows(times, table, threshold)
-    parks = windows(times, [min(high, low) for high, low in zip(p1, n1)], threshold, HALF_CYCLE)
+    return windows(times, [min(high, low) for high, low in zip(p1, n1)], threshold, shortest)
+
+
+def pulse_span(parks, phase_a, phase_b, shortest):
+    """From the start of park1 before phase A to the end of park1 after phase B."""
+    before = [window for window in parks if window[0] < phase_a[0]]
+    after = [window for window in parks if window[0] >= phase_b[1] - shortest]
+    if not before or not after:
+        raise DataError(f"the pulse from {phase_a[0] * 1e6:.3f} us has no park1 before phase A or after phase B")
+    span = (before[-1][0], after[0][1])
+    if not span[0] < phase_a[0] < phase_a[1] <= phase_b[0] < phase_b[1] < span[1]:
+        raise DataError("phases out of order")
+    return span
+
+
+def first_pulse(times, table, threshold, shortest=HALF_CYCLE):
+    """Phase A, phase B and the span from park1 before A to the end of park1 after B, of the first whole pulse."""
+    a_windows, b_windows = phase_windows(times, table, threshold, shortest)
+    parks = park1_windows(times, table, threshold, shortest)
     if not a_windows:
         raise DataError("no phase A")
     phase_a = a_windows[0]
@@ -280,16 +297,24 @@ def first_pulse(times, table, threshold):
     if not later:
         raise DataError("no phase B after the first phase A")
     phase_b = later[0]
-    before = [window for window in parks if window[0] < phase_a[0]]
-    after = [window for window in parks if window[0] >= phase_b[1] - HALF_CYCLE]
-    if not before or not after:
-        raise DataError("the first pulse has no park1 before phase A or after phase B")
-    span = (before[-1][0], after[0][1])
-    if not span[0] < phase_a[0] < phase_a[1] <= phase_b[0] < phase_b[1] < span[1]:
-        raise DataError("phases out of order")
+    span = pulse_span(parks, phase_a, phase_b, shortest)
     if any(window[0] < span[1] for window in a_windows[1:]):
         raise DataError("a second phase A inside the first pulse")
     return phase_a, phase_b, span
+
+
+def whole_pulses(times, table, threshold, shortest=HALF_CYCLE):
+    """(phase A, phase B, span) of every pulse whose phase A is followed by its phase B.
+    A phase A with another phase A before the next phase B was cut, and is left out."""
+    a_windows, b_windows = phase_windows(times, table, threshold, shortest)
+    parks = park1_windows(times, table, threshold, shortest)
+    found = []
+    for k, phase_a in enumerate(a_windows):
+        later = [window for window in b_windows if window[0] >= phase_a[1]]
+        if not later or (k + 1 < len(a_windows) and a_windows[k + 1][0] < later[0][0]):
+            continue
+        found.append((phase_a, later[0], pulse_span(parks, phase_a, later[0], shortest)))
+    return found
 
 
 def phase_lengths(phase_a, phase_b):
@@ -368,20 +393,56 @@ def startup(table, vddd):
 # ---------------------------------------------------------------- high-compliance mode
 
 LOAD_BAND = 0.05
+SHORTEST_STATE = 50e-9
+
+
+def level_over(times, values, window):
+    """Lowest and highest sample of a signal inside a window."""
+    first, last = bisect.bisect_left(times, window[0]), bisect.bisect_right(times, window[1])
+    inside = values[first:last]
+    if not inside:
+        raise DataError(f"no sample between {window[0] * 1e6:.3f} and {window[1] * 1e6:.3f} us")
+    return min(inside), max(inside)
 
 
 def hv_stress(table, vddd):
-    """Net charge and phase lengths of the first whole pulse, which no reset may cut."""
+    """Net charge and phase lengths of the HV pulse and of the normal pulse right after it,
+    both before the reset that cuts the last HV pulse."""
     threshold = vddd / 2
     times = time_column(table)
     load = column(table, "iload", len(times))
     reset = column(table, "sig_rst_n", len(times))
-    phase_a, phase_b, span = first_pulse(times, table, threshold)
-    if min(value for t, value in zip(times, reset) if span[0] <= t <= span[1]) < threshold:
-        raise DataError("reset is asserted during the first pulse")
+    boosted = column(table, "sig_hv_en", len(times))
+
+    cuts = edges(times, reset, threshold, False)
+    if reset[0] < threshold or not cuts:
+        raise DataError("reset is asserted from the start or never")
+    cut = cuts[0]
+    pulses = [pulse for pulse in whole_pulses(times, table, threshold, SHORTEST_STATE) if pulse[2][1] < cut]
+    if len(pulses) != 2:
+        raise DataError(f"{len(pulses)} whole pulses before the reset, not an HV pulse and a normal one")
+    (hv_a, hv_b, hv_span), (normal_a, normal_b, normal_span) = pulses
+    if level_over(times, boosted, hv_span)[0] < threshold:
+        raise DataError("hv_en is not high through the first pulse")
+    if level_over(times, boosted, normal_span)[1] >= threshold:
+        raise DataError("hv_en is high in the second pulse")
+
+    # The reset must cut an HV pulse after its phase A has begun.
+    a_windows, _ = phase_windows(times, table, threshold, SHORTEST_STATE)
+    if not any(normal_span[1] < window[0] < cut for window in a_windows):
+        raise DataError("the reset cuts no phase A")
+    if value_at(times, boosted, cut) < threshold:
+        raise DataError("hv_en is low when the reset is asserted")
+
+    charges = [abs(integrate(times, load, *span)) * 1e12 for span in (hv_span, normal_span)]
+    normal_lengths = phase_lengths(normal_a, normal_b)
     return {
-        "hv_net_charge_pc": abs(integrate(times, load, *span)) * 1e12,
-        **phase_lengths(phase_a, phase_b),
+        "hv_net_charge_pc": max(charges),
+        "hv_net_charge_hv_pc": charges[0],
+        "hv_net_charge_normal_pc": charges[1],
+        **phase_lengths(hv_a, hv_b),
+        "normal_phase_a_ns": normal_lengths["phase_a_ns"],
+        "normal_phase_b_ns": normal_lengths["phase_b_ns"],
     }
 
 
@@ -427,6 +488,23 @@ def whole_period_mean(times, values, periods):
     return integrate(times, values, periods[0], periods[-1]) / (periods[-1] - periods[0])
 
 
+def period_swings(times, values, periods):
+    """Peak-to-peak of a signal within each pump period, its ends interpolated."""
+    swings = []
+    for left, right in zip(periods, periods[1:]):
+        first, last = bisect.bisect_right(times, left), bisect.bisect_left(times, right)
+        inside = values[first:last] + [value_at(times, values, left), value_at(times, values, right)]
+        swings.append(max(inside) - min(inside))
+    return swings
+
+
+def points_per_us(times, start, stop):
+    """Accepted time points a microsecond between two instants."""
+    if stop <= start:
+        raise DataError("the window for the time points is empty")
+    return (bisect.bisect_right(times, stop) - bisect.bisect_left(times, start)) / ((stop - start) * 1e6)
+
+
 def load_segments(times, resistance, window):
     """(start, stop) of the low and the high load inside one phase, from the bench's load resistance."""
     start, stop = window
@@ -460,7 +538,8 @@ def high_compliance(table, vddd):
     phase = column(table, "ph1", len(times))
     resistance = column(table, "rload", len(times))
     pump = column(table, "sig_pump_en", len(times))
-    a_windows, b_windows = phase_windows(times, table, threshold)
+    supply = column(table, "isupply", len(times))
+    a_windows, b_windows = phase_windows(times, table, threshold, SHORTEST_STATE)
     if len(a_windows) != 1 or len(b_windows) != 1:
         raise DataError(f"expected one pulse, found {len(a_windows)} A and {len(b_windows)} B windows")
     phase_a = a_windows[0]
@@ -476,6 +555,9 @@ def high_compliance(table, vddd):
     starts = edges(times, pump, threshold, True)
     if not starts or starts[0] >= phase_a[0]:
         raise DataError("pump_en does not rise before phase A")
+    stops = [edge for edge in edges(times, pump, threshold, False) if edge > b_windows[0][1]]
+    if not stops:
+        raise DataError("pump_en does not fall after phase B")
     loaded = [whole_period_mean(times, boosted, found) for found in heavy]
     target = SETTLED_SHARE * loaded[0]
     if value_at(times, boosted, starts[0]) >= target:
@@ -487,6 +569,11 @@ def high_compliance(table, vddd):
     figures["pump_settle_us"] = (reached[0] - starts[0]) * 1e6
     figures["vsw_loaded_v"] = min(min(period_means(times, switched, found)) for found in heavy)
     figures["vhv_loaded_a_v"], figures["vhv_loaded_b_v"] = loaded
+
+    # cost and ripple
+    figures["points_per_us"] = points_per_us(times, starts[0], stops[0])
+    figures["iload_ripple_pp_ua"] = max(max(period_swings(times, load, found)) for pair in periods for found in pair) * 1e6
+    figures["supply_peak_ma"] = max(supply) * 1e3
     return figures
 
 
@@ -511,9 +598,34 @@ def analysis_seconds(path):
     return log_value(path, "Total analysis time (seconds)")
 
 
+def newton_iterations(path):
+    """Newton iterations of a whole run, its operating points and sweeps ('Total iterations')
+    and its transients ('Transient iterations') together, as 'rusage' last printed them."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}") from None
+    counts = {label: re.findall(rf"^{label} = (\S+)$", text, re.M) for label in ("Total iterations", "Transient iterations")}
+    if not any(counts.values()):
+        raise DataError(f"{path}: rusage printed no iteration count")
+    total = 0
+    for label, found in counts.items():
+        if found:
+            try:
+                total += int(found[-1])
+            except ValueError:
+                raise DataError(f"{path}: {label} {found[-1]} is not a whole number") from None
+    return {"newton_iterations": total}
+
+
 def run_figures(path):
-    """CPU time and accepted time points of a transient, from its log."""
-    return {"cpu_s": analysis_seconds(path), "timepoints": log_value(path, "Accepted timepoints")}
+    """CPU time, accepted time points and Newton iterations of a transient, from its log."""
+    return {
+        "cpu_s": analysis_seconds(path),
+        "timepoints": log_value(path, "Accepted timepoints"),
+        "traniter": log_value(path, "Transient iterations"),
+    }
 
 
 # ---------------------------------------------------------------- bridge hand-over
@@ -676,16 +788,18 @@ def logic_supply(arguments, index, kind):
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in TABLE_KINDS + TRANSIENT_KINDS + ("stability",):
+    if len(arguments) < 2 or arguments[0] not in TABLE_KINDS + TRANSIENT_KINDS + ("stability", "iterations"):
         print("usage: measure.py dnl|trim|compliance|offstate|hbridge_timing|levelup_power|comparator FILE", file=sys.stderr)
-        print("       measure.py startup|hvpulse FILE VDDD [LOG]", file=sys.stderr)
-        print("       measure.py hv|hvstress FILE VDDD", file=sys.stderr)
+        print("       measure.py iterations LOG", file=sys.stderr)
+        print("       measure.py startup|hv|hvstress|hvpulse FILE VDDD [LOG]", file=sys.stderr)
         print("       measure.py stability FILE...", file=sys.stderr)
         return 2
     kind, path = arguments[0], arguments[1]
     try:
-        table = {} if kind == "stability" else read_table(path)
-        if kind == "stability":
+        table = {} if kind in ("stability", "iterations") else read_table(path)
+        if kind == "iterations":
+            figures = newton_iterations(path)
+        elif kind == "stability":
             figures = stability(arguments[1:])
         elif kind == "dnl":
             figures = dnl(column(table, "iout", CODES))
@@ -702,13 +816,10 @@ def main(arguments):
             figures = levelup_power(table)
         elif kind == "comparator":
             figures = comparator_offset(*(column(table, name) for name in ("prior_decision", "excess_na", "decided_high")))
-        elif kind == "hv":
-            figures = high_compliance(table, logic_supply(arguments, 2, kind))
-        elif kind == "hvstress":
-            figures = hv_stress(table, logic_supply(arguments, 2, kind))
         else:
             vddd = logic_supply(arguments, 2, kind)
-            figures = startup(table, vddd) if kind == "startup" else hv_pulse(table, vddd)
+            measures = {"hv": high_compliance, "hvstress": hv_stress, "startup": startup, "hvpulse": hv_pulse}
+            figures = measures[kind](table, vddd)
             if len(arguments) > 3:
                 figures.update(run_figures(arguments[3]))
     except (DataError, ValueError) as error:

@@ -39,4 +39,5 @@ let ineg[0] = i(vmeter)
 destroy
 setscale row
 wrdata offstate.txt ipos ineg
+rusage totiter traniter
 .endc

@@ -37,4 +37,5 @@ foreach code 1 63
     wrdata loop_code{$code}_load{$load}.txt out_re out_im cg_re cg_im probe_re probe_im
   end
 end
+rusage totiter traniter
 .endc

@@ -18,4 +18,5 @@ end
 let trim_code = vector(32)
 setscale trim_code
 wrdata trim.txt iout
+rusage totiter traniter
 .endc

@@ -302,6 +302,37 @@ def test_timepoints_from_log(tmp_path):
     assert measure.log_value(str(log), "Accepted timepoints") == 7512
 
 
+def test_newton_iterations_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient iterations = 310\nTotal analysis time (seconds) = 2\nAccepted timepoints = 90\n"
+                   "Transient iterations = 24817\nTransient iterations for the last time point = 12\n")
+    assert measure.run_figures(str(log))["traniter"] == 24817
+    log.write_text("Total analysis time (seconds) = 2\nAccepted timepoints = 90\n")
+    with pytest.raises(measure.DataError, match="Transient iterations"):
+        measure.run_figures(str(log))
+
+
+def test_whole_run_iterations(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total iterations = 40\nTransient iterations = 7\nTotal iterations = 412\n"
+                   "Transient iterations = 3105\nTransient iterations for the last time point = 9\n")
+    assert measure.newton_iterations(str(log)) == {"newton_iterations": 3517}
+    log.write_text("Total iterations = 1250\nTotal analysis time (seconds) = 4\n")
+    assert measure.main(["iterations", str(log)]) == 0
+    assert measure.newton_iterations(str(log))["newton_iterations"] == 1250
+
+
+def test_whole_run_iterations_missing_or_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 4\nTransient iterations for the last time point = 9\n")
+    with pytest.raises(measure.DataError, match="no iteration count"):
+        measure.newton_iterations(str(log))
+    log.write_text("Total iterations = 12.5k\n")
+    with pytest.raises(measure.DataError, match="whole number"):
+        measure.newton_iterations(str(log))
+    assert measure.main(["iterations", str(tmp_path / "absent.log")]) == 1
+
+
 def test_log_value_garbled_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Accepted timepoints = many\n")
@@ -628,13 +659,14 @@ NOMINAL_LOADS = ((100.0, 3.5e3), (100.0, 3.5e3))
 
 
 def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sign_b=-1.0, loads=NOMINAL_LOADS,
-             lower_vsw="b", ripple=(0.2e-3, 0.2e-3), recovery=(0.5, 0.5), switching=True):
+             lower_vsw="b", ripple=(0.2e-3, 0.2e-3), recovery=(0.5, 0.5), switching=True, supply_peaks=(30e-3, 25e-3)):
     """One HV run as the hv bench makes it: pump start at 1 us, park1 at 9 us, A 14 to 19 us,
     park2, B 20 to 25 us, park1 to 27 us, then exit. Each phase holds its first load for 2.4 us
     and, after a 100 ns ramp, its second to the end. The pump's ripple rides on every signal,
     and the loop's recovery fills the first tenth of each load. The bridge follows the commands
     by two samples. A drop is the loss of current
-    from the first load to the second, and ripple and recovery are given for each load."""
+    from the first load to the second, and ripple and recovery are given for each load. The
+    supply draws 2 mA while the pump runs, with one spike of supply_peaks in each phase."""
     times = [k * HV_STEP for k in range(6000)]
     phases = ((14e-6, 19e-6), (20e-6, 25e-6))
     tail_stop = 27e-6
@@ -656,9 +688,11 @@ def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sig
         return level * (1.0 if t >= recovered else recovery[heavy]) + ripple[heavy] * ripple_now
 
     (a_start, a_stop), (b_start, b_stop) = phases
-    load, vhv, vsw, ph1 = [], [], [], []
+    spikes = {round((start + 1e-6) / HV_STEP): peak for (start, _), peak in zip(phases, supply_peaks)}
+    load, vhv, vsw, ph1, supply = [], [], [], [], []
     for t, ripple_now in zip(times, wave):
         on = PUMP_START <= t < tail_stop
+        supply.append(spikes.get(round(t / HV_STEP), 2e-3 if on else 0.1e-3))
         light = any(start <= t < start + LOW_LOAD_SPAN for start, _ in phases)
         if a_start + delay <= t < a_stop + delay:
             load.append(phase_current(t, a_start, current_a, drop_a, ripple_now))
@@ -691,6 +725,7 @@ def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sig
         "vsw": vsw,
         "ph1": ph1,
         "rload": piecewise(times, points),
+        "isupply": supply,
         "sig_pump_en": soft_square(times, PUMP_START, tail_stop, vddd, ramp),
         "sig_p1": highest(soft_square(times, 9e-6, a_stop, vddd, ramp), soft_square(times, b_stop, tail_stop, vddd, ramp)),
         "sig_p2": soft_square(times, a_stop, b_stop, vddd, ramp),
@@ -754,8 +789,47 @@ def test_hv_stopped_pump_fails():
         measure.high_compliance(hv_table(switching=False), 1.2)
 
 
+def test_hv_ripple_and_supply_peak_known():
+    figures = measure.high_compliance(hv_table(), 1.2)
+    # a sine of 0.2 mA amplitude, sampled at its peaks
+    assert figures["iload_ripple_pp_ua"] == pytest.approx(400.0, abs=0.01)
+    assert figures["supply_peak_ma"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_hv_ripple_and_supply_peak_worse_in_both_orders():
+    for ripple in ((0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)):
+        assert measure.high_compliance(hv_table(ripple=ripple), 1.2)["iload_ripple_pp_ua"] == pytest.approx(600.0, abs=0.01)
+    for peaks in ((12e-3, 21e-3), (21e-3, 12e-3)):
+        assert measure.high_compliance(hv_table(supply_peaks=peaks), 1.2)["supply_peak_ma"] == pytest.approx(21.0, abs=1e-6)
+
+
+def test_hv_ripple_of_phase_b_counts_in_full():
+    # phase B's current is negative, so a ripple of its own must not cancel
+    table = hv_table(ripple=(0.0, 0.0))
+    table["iload"] = [value + (50e-6 * math.sin(2 * math.pi * (t - PUMP_START) / PUMP_PERIOD) if 20e-6 <= t < 25e-6 else 0.0)
+                      for t, value in zip(table["time"], table["iload"])]
+    assert measure.high_compliance(table, 1.2)["iload_ripple_pp_ua"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_hv_points_per_us_over_the_pumping_window():
+    # one sample every 5 ns from pump_en up at 1 us to down at 27 us
+    assert measure.high_compliance(hv_table(), 1.2)["points_per_us"] == pytest.approx(5201 / 26, abs=1e-6)
+    times = [k * 1e-9 for k in range(1000)] + [1e-6 + k * 4e-9 for k in range(1, 500)]
+    assert measure.points_per_us(times, 0.5e-6, 1.5e-6) == pytest.approx(625.0, abs=1.0)
+    assert measure.points_per_us(times, 1.2e-6, 1.6e-6) == pytest.approx(250.0, abs=3.0)
+    with pytest.raises(measure.DataError, match="empty"):
+        measure.points_per_us(times, 1.5e-6, 0.5e-6)
+
+
+def test_hv_pump_that_never_stops_fails(hv_nominal):
+    table = dict(hv_nominal)
+    table["sig_pump_en"] = soft_square(table["time"], PUMP_START, 1.0, 1.2, 5 * HV_STEP)
+    with pytest.raises(measure.DataError, match="does not fall"):
+        measure.high_compliance(table, 1.2)
+
+
 def test_hv_missing_columns_fail(hv_nominal):
-    for name in ("iload", "vsw", "vhv", "ph1", "rload", "sig_pump_en", "sig_n1"):
+    for name in ("iload", "vsw", "vhv", "ph1", "rload", "isupply", "sig_pump_en", "sig_n1"):
         table = dict(hv_nominal)
         del table[name]
         with pytest.raises(measure.DataError, match=name):
@@ -799,36 +873,45 @@ def test_hv_command_line(tmp_path, capsys):
     assert measure.main(["hv", path, "1.2"]) == 0
     printed = capsys.readouterr().out
     assert "hv_compliance_pct = 1\n" in printed and "pump_settle_us = 2.93" in printed
+    assert "supply_peak_ma = 30\n" in printed and "iload_ripple_pp_ua = 400" in printed
     assert all(len(line.split(" = ")) == 2 for line in printed.splitlines())
+    log = tmp_path / "run.log"
+    log.write_text("Transient iterations = 24817\nAccepted timepoints = 7512\nTotal analysis time (seconds) = 212.5\n")
+    assert measure.main(["hv", path, "1.2", str(log)]) == 0
+    assert "traniter = 24817\n" in capsys.readouterr().out
     for arguments in (["hv", path], ["hv", path, "volts"], ["hv", path, "0"],
                       ["hv", os.path.join(CASES, "garbled_nan.txt"), "1.2"],
-                      ["hv", os.path.join(CASES, "no_such_file.txt"), "1.2"]):
+                      ["hv", os.path.join(CASES, "no_such_file.txt"), "1.2"],
+                      ["hv", path, "1.2", str(tmp_path / "no.log")]):
         assert measure.main(arguments) == 1
         assert capsys.readouterr().err.startswith("error: ")
 
 
-def stress_table(current_b=0.99e-3, late_a=0.0, reset_at=32e-6):
-    """Two pulses from the commands: the first whole, with 1 uA in park1 before it and 2 uA in
-    park1 after it, then 10 uA in off; the second cut by a reset in its phase A."""
+def stress_table(current_b=0.99e-3, normal_b=0.98e-3, late_a=0.0, reset_at=41e-6, hv_until=21.5e-6, hv_from=35e-6):
+    """An HV pulse, a normal pulse right after it, then an HV pulse cut by a reset in its phase A.
+    The HV pulse has 1 uA in park1 before it, 2 uA in park1 after it and 10 uA in off after
+    that; phase A lasts 5 us in the HV pulse and 3 us in the normal one, at 1 mA."""
     step = 10e-9
-    times = [k * step for k in range(3600)]
+    times = [k * step for k in range(4500)]
     ramp = 2 * step
+
+    def high(*spans):
+        return highest(*(soft_square(times, start, stop, ramp=ramp) for start, stop in spans))
+
     table = {
         "time": times,
-        "sig_p1": highest(soft_square(times, 2e-6, 12e-6 + late_a, ramp=ramp), soft_square(times, 18e-6, 20e-6, ramp=ramp),
-                          soft_square(times, 25e-6, reset_at, ramp=ramp)),
-        "sig_p2": soft_square(times, 12e-6, 18e-6, ramp=ramp),
-        "sig_n1": highest(soft_square(times, -1, 7e-6, ramp=ramp), soft_square(times, 13e-6, 30e-6, ramp=ramp),
-                          soft_square(times, reset_at, 1, ramp=ramp)),
-        "sig_n2": highest(soft_square(times, -1, 2e-6, ramp=ramp), soft_square(times, 7e-6, 13e-6, ramp=ramp),
-                          soft_square(times, 20e-6, 25e-6, ramp=ramp), soft_square(times, 30e-6, 1, ramp=ramp)),
-        "sig_rst_n": highest(soft_square(times, -1, reset_at, ramp=ramp), soft_square(times, reset_at + 1e-6, 1, ramp=ramp)),
+        "sig_p1": high((2e-6, 12e-6 + late_a), (18e-6, 20e-6), (23e-6, 28e-6), (32e-6, 33e-6), (37e-6, reset_at)),
+        "sig_p2": high((12e-6, 18e-6), (28e-6, 32e-6)),
+        "sig_n1": high((-1, 7e-6), (13e-6, 25e-6), (29e-6, 39e-6), (reset_at, 1)),
+        "sig_n2": high((-1, 2e-6), (7e-6, 13e-6), (20e-6, 23e-6), (25e-6, 29e-6), (33e-6, 37e-6), (39e-6, 1)),
+        "sig_hv_en": high((1e-6, hv_until), (hv_from, reset_at)),
+        "sig_rst_n": high((-1, reset_at), (reset_at + 1e-6, 1)),
     }
 
     def current(t):
         if 2e-6 <= t < 7e-6:
             return 1e-6
-        if 7e-6 <= t < 12e-6:
+        if 7e-6 <= t < 12e-6 or 25e-6 <= t < 28e-6 or 39e-6 <= t < reset_at:
             return 1e-3
         if 13e-6 <= t < 18e-6:
             return -current_b
@@ -836,8 +919,8 @@ def stress_table(current_b=0.99e-3, late_a=0.0, reset_at=32e-6):
             return 2e-6
         if 20.5e-6 <= t < 22e-6:
             return 10e-6
-        if 30e-6 <= t < reset_at:
-            return 1e-3
+        if 29e-6 <= t < 32e-6:
+            return -normal_b
         return 0.0
 
     table["iload"] = [current(t) for t in times]
@@ -845,12 +928,22 @@ def stress_table(current_b=0.99e-3, late_a=0.0, reset_at=32e-6):
 
 
 def test_hvstress_known_charge_and_lengths():
-    # 10 uA less in phase B over 5 us, 5 pC in park1 before and 4 pC after
+    # HV pulse: 10 uA less in phase B over 5 us, 5 pC in park1 before and 4 pC after;
+    # normal pulse: 20 uA less in phase B over 3 us
     figures = measure.hv_stress(stress_table(), 1.2)
-    assert figures["hv_net_charge_pc"] == pytest.approx(59.0, abs=0.02)
+    assert figures["hv_net_charge_hv_pc"] == pytest.approx(59.0, abs=0.02)
+    assert figures["hv_net_charge_normal_pc"] == pytest.approx(60.0, abs=0.02)
+    assert figures["hv_net_charge_pc"] == pytest.approx(60.0, abs=0.02)
     assert figures["phase_a_ns"] == pytest.approx(5000, abs=1e-3)
     assert figures["phase_b_ns"] == pytest.approx(5000, abs=1e-3)
-    assert measure.hv_stress(stress_table(current_b=1.01e-3), 1.2)["hv_net_charge_pc"] == pytest.approx(41.0, abs=0.02)
+    assert figures["normal_phase_a_ns"] == pytest.approx(3000, abs=1e-3)
+    assert figures["normal_phase_b_ns"] == pytest.approx(3000, abs=1e-3)
+    assert measure.hv_stress(stress_table(current_b=1.01e-3), 1.2)["hv_net_charge_hv_pc"] == pytest.approx(41.0, abs=0.02)
+
+
+def test_hvstress_worse_pulse_in_both_orders():
+    assert measure.hv_stress(stress_table(current_b=0.97e-3, normal_b=1e-3), 1.2)["hv_net_charge_pc"] == pytest.approx(159.0, abs=0.02)
+    assert measure.hv_stress(stress_table(current_b=1e-3, normal_b=0.95e-3), 1.2)["hv_net_charge_pc"] == pytest.approx(150.0, abs=0.02)
 
 
 def test_hvstress_phase_lengths():
@@ -859,20 +952,36 @@ def test_hvstress_phase_lengths():
         measure.hv_stress(stress_table(late_a=3e-9), 1.2)
 
 
-def test_hvstress_reset_in_the_first_pulse_fails():
-    with pytest.raises(measure.DataError):
-        measure.hv_stress(stress_table(reset_at=10e-6), 1.2)
+@pytest.mark.parametrize("reset_at, message", [(10e-6, "whole pulses"), (27e-6, "whole pulses"), (38e-6, "cuts no phase A")])
+def test_hvstress_reset_in_the_wrong_place_fails(reset_at, message):
+    with pytest.raises(measure.DataError, match=message):
+        measure.hv_stress(stress_table(reset_at=reset_at), 1.2)
+
+
+def test_hvstress_modes_of_the_pulses():
+    with pytest.raises(measure.DataError, match="not high through the first"):
+        measure.hv_stress(stress_table(hv_until=15e-6), 1.2)
+    with pytest.raises(measure.DataError, match="high in the second"):
+        measure.hv_stress(stress_table(hv_until=24e-6), 1.2)
+    with pytest.raises(measure.DataError, match="low when the reset"):
+        measure.hv_stress(stress_table(hv_from=42e-6), 1.2)
 
 
 def test_hvstress_command_line(tmp_path, capsys):
     path = write_table(tmp_path / "hvstress.txt", stress_table())
     assert measure.main(["hvstress", path, "1.2"]) == 0
     printed = capsys.readouterr().out
-    assert float(printed.split("hv_net_charge_pc = ")[1].split()[0]) == pytest.approx(59.0, abs=0.02)
-    table = stress_table()
-    del table["sig_rst_n"]
-    for arguments in (["hvstress", path], ["hvstress", write_table(tmp_path / "short.txt", table), "1.2"],
-                      ["hvstress", os.path.join(CASES, "garbled_short_row.txt"), "1.2"]):
+    assert float(printed.split("hv_net_charge_pc = ")[1].split()[0]) == pytest.approx(60.0, abs=0.02)
+    log = tmp_path / "run.log"
+    log.write_text("Transient iterations = 21034\nAccepted timepoints = 6000\nTotal analysis time (seconds) = 150\n")
+    assert measure.main(["hvstress", path, "1.2", str(log)]) == 0
+    assert "traniter = 21034\n" in capsys.readouterr().out
+    for name in ("sig_rst_n", "sig_hv_en", "iload"):
+        table = stress_table()
+        del table[name]
+        assert measure.main(["hvstress", write_table(tmp_path / f"no_{name}.txt", table), "1.2"]) == 1
+        assert capsys.readouterr().err.startswith("error: ")
+    for arguments in (["hvstress", path], ["hvstress", os.path.join(CASES, "garbled_short_row.txt"), "1.2"]):
         assert measure.main(arguments) == 1
         assert capsys.readouterr().err.startswith("error: ")
 
@@ -888,6 +997,7 @@ def test_hvpulse_known_figures():
     assert figures["hv_fs_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["hv_net_charge_pc"] == pytest.approx(0, abs=1e-3)
     assert figures["phase_a_ns"] == pytest.approx(5000, abs=1e-3)
+    assert figures["phase_b_ns"] == pytest.approx(5000, abs=1e-3)
     assert figures["vhv_loaded_v"] == pytest.approx(5.5)
     # phase B 1 % weak over 5 us leaves 50.4 pC
     figures = measure.hv_pulse(hvpulse_table(phase_b=0.99 * 1.008e-3), 1.2)
@@ -909,10 +1019,11 @@ def test_hvpulse_unequal_phases_fail():
 def test_hvpulse_command_line(tmp_path, capsys):
     path = write_table(tmp_path / "hvpulse.txt", hvpulse_table())
     log = tmp_path / "run.log"
-    log.write_text("Accepted timepoints = 7512\nTotal analysis time (seconds) = 123.5\n")
+    log.write_text("Transient iterations = 98765\nAccepted timepoints = 7512\nTotal analysis time (seconds) = 123.5\n")
     assert measure.main(["hvpulse", path, "1.2", str(log)]) == 0
     printed = capsys.readouterr().out
     assert "cpu_s = 123.5\n" in printed and "timepoints = 7512\n" in printed and "hv_fs_error_pct = " in printed
+    assert "traniter = 98765\n" in printed
     table = hvpulse_table()
     del table["vhv"]
     for arguments in (["hvpulse", path], ["hvpulse", write_table(tmp_path / "novhv.txt", table), "1.2"],

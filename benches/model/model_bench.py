@@ -46,6 +46,9 @@ NGSPICE_FAILURE = re.compile(
     r"Timestep too small|no such vector|Can't evaluate|is not available|RHS .* invalid|"
     r"Unable to open|^\s*meas\S*\s+.*failed!", re.M)
 
+# Newton iterations of each ngspice run of this bench, largest printed
+ITERATIONS = []
+
 
 class BenchError(Exception):
     pass
@@ -214,13 +217,16 @@ def run(command, log, cwd):
 def spice(folder, name, includes, extra=()):
     """Run a wrapper deck of the header, netlist and bench files; return its log."""
     deck = os.path.join(folder, f"{name}.sp")
-    lines = [f"* lewstim model bench: {name}"] + [f'.include "{path}"' for path in includes] + list(extra) + [".end", ""]
+    # A control block of its own after the bench's prints the run's Newton iterations.
+    lines = ([f"* lewstim model bench: {name}"] + [f'.include "{path}"' for path in includes] + list(extra)
+             + [".control", "rusage totiter traniter", ".endc", ".end", ""])
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     code, text = run(["ngspice", "-b", deck], os.path.join(folder, f"{name}.log"), folder)
     failure = NGSPICE_FAILURE.search(text)
     if code or failure:
         raise BenchError(f"ngspice {name}: " + (failure[0].strip() if failure else f"exit code {code}") + f", see {name}.log")
+    ITERATIONS.append(measure.newton_iterations(os.path.join(folder, f"{name}.log"))["newton_iterations"])
     return text
 
 
@@ -358,6 +364,7 @@ def main():
         figures["cmp_delay_ns"] = parameters["cmp_delay"] * 1e9
         figures["gate_tau_ns"] = parameters["gate_tau"] * 1e9
         figures["knee_fit_error_pct"] = knee["knee_fit_error_pct"]
+        figures["newton_iterations"] = max(ITERATIONS)
         figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     except (BenchError, measure.DataError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

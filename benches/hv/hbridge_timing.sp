@@ -16,7 +16,9 @@ vddd   vddd 0  {vddd}
 * Normal mode (hv = 0): vsw at 0 and vhv from vdd through 5 Ohm, which stands
 * for the pump's bypass PMOS. With hv = 1 both rails rise together by
 * vdd - 0.9 V from 20 ns to 60 ns, an entry into high-compliance mode in the
-* off state, and hold vhv at 2 vdd - 0.9 V for the sequence.
+* off state, and hold vhv at 2 vdd - 0.9 V for the sequence. The pump itself
+* held in normal mode stopped this transient at the bridge's first edge
+* (timestep too small in the inner diode of its vsw well).
 .param hv=0
 vboost hvs  vdd pwl(0 0  20n 0  60n {hv*(vdd - 0.9)})
 rbyp   hvs  vhv 5
@@ -124,7 +126,7 @@ save v(vdd) v(vddd) v(vhv) v(vsw) v(e1) v(e2) v(sink) v(gp1) v(gp2) v(gn1) v(gn2
 + v(xdut.ng1) v(xdut.ng2) v(xdut.o1r) v(xdut.o2r) v(xdut.on1) v(xdut.on2) v(xdut.pfb1) v(xdut.pfb2)
 + v(xdut.pg1) v(xdut.pg2) v(xdut.poff1) v(xdut.poff2) v(xdut.q1) v(xdut.q1b) v(xdut.q1s) v(xdut.q2)
 + v(xdut.q2b) v(xdut.q2s) v(xdut.q6) v(xdut.q6s) v(xdut.r5) v(xdut.r5a) v(xdut.r5b)
-+ v(xdut.sg13_hv_nmos) v(xdut.t1) v(xdut.t2) v(xdut.u4) v(xdut.u5) v(xdut.v1b) v(xdut.v2b)
++ v(xdut.t1) v(xdut.t2) v(xdut.u4) v(xdut.u5) v(xdut.v1b) v(xdut.v2b)
 + v(xdut.w1) v(xdut.w2) v(xdut.x1a) v(xdut.x1b) v(xdut.x2a) v(xdut.x2b) v(xdut.y1a) v(xdut.y1b)
 + v(xdut.y2a) v(xdut.y2b) v(xdut.z1a) v(xdut.z1b) v(xdut.z2a) v(xdut.z2b) v(xlgp1.ab) v(xlgp1.x)
 + v(xlgp1.xb) v(xlgp2.ab) v(xlgp2.x) v(xlgp2.xb) v(xlgn1.ab) v(xlgn1.x) v(xlgn1.xb) v(xlgn2.ab)
@@ -132,6 +134,7 @@ save v(vdd) v(vddd) v(vhv) v(vsw) v(e1) v(e2) v(sink) v(gp1) v(gp2) v(gn1) v(gn2
 * Steps of up to 0.5 ns: a 50 ps limit gave the same figures within 0.1 ns
 * at tt for four times the CPU time.
 tran 50p 1700n 0 0.5n
+rusage traniter tranpoints
 write stress_normal.raw
 
 * replica conduction in uA, gate displacement removed
@@ -146,6 +149,7 @@ wrdata hbridge.txt cond_p1 cond_p2 cond_n1 cond_n2 cond_d
 alterparam hv=1
 reset
 tran 50p 1700n 0 0.5n
+rusage traniter tranpoints
 write stress_hv.raw
 let cond_p1 = -1e6*(i(vip1) - i(vjp1))
 let cond_p2 = -1e6*(i(vip2) - i(vjp2))

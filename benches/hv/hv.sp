@@ -1,58 +1,79 @@
 * lewstim hv: high-compliance mode, full scale into 100 Ohm and 3.5 kOhm with the pump running
 * ------------------------------------------------------------------------------
-* hv.sp    High-compliance mode compliance and pump start-up
+* hv.sp    High-compliance compliance, pump start-up and cost
 * ------------------------------------------------------------------------------
-
-.param edge=1n
 
 .include hv_fixture.inc
 
+* ---------------------------------------------------------------- timing
+* The controller's order with its cycles cut to what each step needs, from
+* the off state after power-up. The pump starts straight into park1, so the
+* sink draws its full scale from vhv from pump_en on, the worst case for
+* pump_settle_us. Each phase holds 100 Ohm for t_seg and then 3.5 kOhm for
+* t_seg. The pump runs from t_pump to t_exit, 3 us in all.
+*
+* park1 lasts 1 us. With phase A 0.4 us after pump_en, its current into
+* 100 Ohm began 11 % high and settled with a time constant of about 0.13 us,
+* which the mean after the first fifth of the load did not leave out.
+.param edge=1n
+.param t_lead=0.2u
+.param t_park=1u
+.param t_seg=0.45u
+.param t_swap=0.1u
+.param t_tail=0.1u
+.param t_drain=0.3u
+.param t_release=0.3u
+.param t_ramp=50n
+
+.param t_byp={t_up}
+.param t_pump={t_byp+t_lead}
+.param t_a={t_pump+t_park}
+.param t_a_end={t_a+2*t_seg}
+.param t_b={t_a_end+t_swap}
+.param t_b_end={t_b+2*t_seg}
+.param t_exit={t_b_end+t_tail}
+.param t_hv_off={t_exit+t_drain}
+.param t_stop={t_hv_off+t_release}
+.csparam t_stop={t_stop}
+
 * ---------------------------------------------------------------- sequence
-* Cycles of 1 us as the controller runs them, the park1 before phase A cut
-* to one cycle. Phase A stands first, for the trim search. Then off from 1 us,
-* the bypass opens at 2 us, vsw and the pump start at 3 us, park1 at 11 us,
-* A from 12 to 16 us, park2, and B from 17 to 21 us. The load is 100 Ohm for
-* the first half of each phase and 3.5 kOhm for the second.
-Vp1    p1_r   0  pwl(0 {vddd} 1u {vddd} {1u+edge} 0 11u 0 {11u+edge} {vddd} 16u {vddd} {16u+edge} 0 21u 0 {21u+edge} {vddd})
-Vp2    p2_r   0  pwl(0 0 16u 0 {16u+edge} {vddd} 21u {vddd} {21u+edge} 0)
-Vn1    n1_r   0  pwl(0 0 1u 0 {1u+edge} {vddd} 12u {vddd} {12u+edge} 0 17u 0 {17u+edge} {vddd})
-Vn2    n2_r   0  pwl(0 {vddd} 11u {vddd} {11u+edge} 0 12u 0 {12u+edge} {vddd} 17u {vddd} {17u+edge} 0)
-Vds    ds_r   0  pwl(0 0 1u 0 {1u+edge} {vddd} 11u {vddd} {11u+edge} 0)
-Vse    se_r   0  pwl(0 {vddd} 1u {vddd} {1u+edge} 0 11u 0 {11u+edge} {vddd})
-Vby    by_r   0  pwl(0 {vddd} 2u {vddd} {2u+edge} 0)
-Vhe    he_r   0  pwl(0 0 3u 0 {3u+edge} {vddd})
-Vpe    pe_r   0  pwl(0 0 3u 0 {3u+edge} {vddd})
-Vrl    rl     0  pwl(0 100 14u 100 14.1u 3500 16.5u 3500 16.6u 100 19u 100 19.1u 3500)
+* Off in normal mode, the bypass opens, hv_en and pump_en rise with park1,
+* phase A, park2, phase B, the last park1, and the exit: bridge off, pump off
+* and bypass on together, hv_en off t_drain later.
+Vp1    p1_r   0  pwl(0 0 {t_pump} 0 {t_pump+edge} {vddd} {t_a_end} {vddd} {t_a_end+edge} 0
++                {t_b_end} 0 {t_b_end+edge} {vddd} {t_exit} {vddd} {t_exit+edge} 0)
+Vp2    p2_r   0  pwl(0 0 {t_a_end} 0 {t_a_end+edge} {vddd} {t_b_end} {vddd} {t_b_end+edge} 0)
+Vn1    n1_r   0  pwl(0 0 {t_on} 0 {t_on+edge} {vddd} {t_a} {vddd} {t_a+edge} 0 {t_b} 0 {t_b+edge} {vddd})
+Vn2    n2_r   0  pwl(0 0 {t_on} 0 {t_on+edge} {vddd} {t_pump} {vddd} {t_pump+edge} 0 {t_a} 0 {t_a+edge} {vddd}
++                {t_b} {vddd} {t_b+edge} 0 {t_exit} 0 {t_exit+edge} {vddd})
+Vds    ds_r   0  pwl(0 0 {t_on} 0 {t_on+edge} {vddd} {t_pump} {vddd} {t_pump+edge} 0 {t_exit} 0 {t_exit+edge} {vddd})
+Vse    se_r   0  pwl(0 0 {t_pump} 0 {t_pump+edge} {vddd} {t_exit} {vddd} {t_exit+edge} 0)
+Vby    by_r   0  pwl(0 0 {t_on} 0 {t_on+edge} {vddd} {t_byp} {vddd} {t_byp+edge} 0 {t_exit} 0 {t_exit+edge} {vddd})
+Vhe    he_r   0  pwl(0 0 {t_pump} 0 {t_pump+edge} {vddd} {t_hv_off} {vddd} {t_hv_off+edge} 0)
+Vpe    pe_r   0  pwl(0 0 {t_pump} 0 {t_pump+edge} {vddd} {t_exit} {vddd} {t_exit+edge} 0)
 
 * ---------------------------------------------------------------- electrode
-* A bench resistor whose value follows v(rl), in Ohm.
+* A bench resistor whose value follows v(rl), in Ohm: 3.5 kOhm in the second
+* half of each phase, back to 100 Ohm in park2.
+Vrl    rl     0  pwl(0 100 {t_a+t_seg-t_ramp/2} 100 {t_a+t_seg+t_ramp/2} 3500
++                {t_a_end+t_swap/2-t_ramp/2} 3500 {t_a_end+t_swap/2+t_ramp/2} 100
++                {t_b+t_seg-t_ramp/2} 100 {t_b+t_seg+t_ramp/2} 3500)
 Vmeter e1     em  0
 Bload  em     e2  i = v(em, e2)/v(rl)
 
-.save i(vmeter) v(vhv) v(vsw) v(ph1) v(rl) v(pep) v(p1p) v(p2p) v(n1p) v(n2p) v(trim)
+.save i(vmeter) i(vdd) v(vhv) v(vsw) v(ph1) v(rl) v(pep) v(p1p) v(p2p) v(n1p) v(n2p)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* trim nearest 1.008 mA, phase A into 100 Ohm, in sixteenths of a code
-dc vtrim 0 31 0.0625
-let sweep_current = i(vmeter)
-let chosen = 0
-let index = 1
-while index < 32
-  if abs(sweep_current[16*index] - 1.008e-3) < abs(sweep_current[16*chosen] - 1.008e-3)
-    let chosen = index
-  end
-  let index = index + 1
-end
-echo "hv_trim = $&chosen"
-alter vtrim dc = $&chosen
-destroy
-
-tran 2n 21.2u 0 20n
+* Gear at reltol 1e-4 with trtol 20 and a 2 ns maximum step, as the pump's
+* own deck runs: trtol 20 without the step limit stopped in quiet stretches.
+option method=gear reltol=1e-4 trtol=20
+tran 2n $&t_stop 0 2n
 let iload = i(vmeter)
+let isupply = -i(vdd)
 let vhv = v(vhv)
 let vsw = v(vsw)
 let ph1 = v(ph1)
@@ -62,7 +83,7 @@ let sig_p1 = v(p1p)
 let sig_p2 = v(p2p)
 let sig_n1 = v(n1p)
 let sig_n2 = v(n2p)
-wrdata hv.txt iload vhv vsw ph1 rload sig_pump_en sig_p1 sig_p2 sig_n1 sig_n2
+wrdata hv.txt iload isupply vhv vsw ph1 rload sig_pump_en sig_p1 sig_p2 sig_n1 sig_n2
 rusage all
 .endc
 .end

@@ -1,6 +1,7 @@
 * lewstim hvpulse: power-up, calibration, one high-compliance full-scale pulse into 3.5 kOhm and 100 nF
-* It needs the channel top level with the oscillator and pump, which has the
-* three mode inputs hv_en, byp and pump_en after dis and cmp.
+* ------------------------------------------------------------------------------
+* hvpulse.sp    Whole channel and controller through one HV pulse
+* ------------------------------------------------------------------------------
 
 .param ibias_scale=1
 .param tramp=5u
@@ -48,6 +49,14 @@ Biref  vdd    iref   i = {63u} * max(0, min(1, v(cal_raw)/{vddd})) * 0.5*(1 + ta
 
 * ---------------------------------------------------------------- clock and requests
 Vclk   clk_a    0  pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
+
+* The controller's outputs leave the cosim 5.5 ns after each rising clock
+* edge (half the clock's rise, the input bridge and the cosim delay) and reach
+* the analog side only at its next time point. This source puts a breakpoint
+* at that instant and one at the end of the output edge, so no bridge command
+* lands late by a long time step.
+Vbrk   brk      0  pulse(0 1 {0.5u+5.5n} 1n 1n 10n 1u)
+Rbrk   brk      0  1meg
 Vrst   rst_a    0  pwl(0 0 12.2u 0 12.205u {vddd})
 Vpulse pulse_a  0  pwl(0 0 50.3u 0 50.305u {vddd} 58.3u {vddd} 58.305u 0)
 Vhi    hi_a     0  {vddd}
@@ -57,8 +66,10 @@ Vlo    lo_a     0  0
 ain [clk_a rst_a pulse_a hi_a lo_a cmp] [clk rst_n pulse hi lo cmp_d] to_digital
 .model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
 
-* HV mode (hv high), amp 63 and width 5 (00000101)
-adut [hi cmp_d hi hi hi hi hi hi lo lo lo lo lo hi lo hi pulse rst_n clk]
+* HV mode (hv high), amp 63 and width 1 (00000001). The request is accepted
+* on the edge at 52.5 us: bypass off, warm-up, park1 from 54.5 us, A, park2,
+* B, the last park1 to 64.5 us, drain and release to 66.5 us.
+adut [hi cmp_d hi hi hi hi hi hi lo lo lo lo lo lo lo hi pulse rst_n clk]
 +    [t4 t3 t2 t1 t0 half cal_active cmp_rst cmp_clk c5 c4 c3 c2 c1 c0
 +     sink_en p1 p2 n1 n2 dis cal_done busy hv_en byp pump_en] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/lewstim_ctrl_cosim.so" delay=2n
@@ -120,7 +131,7 @@ Ctis   ec     e2     100n
 * trapezoidal rule at 1e-3 during calibration. KLU saves about a tenth.
 set xtrtol=7
 option method=gear reltol=1e-4 klu
-tran 100n 86u 0 250n
+tran 100n 67u 0 250n
 set wr_singlescale
 set wr_vecnames
 let iload = i(vmeter)

@@ -9,7 +9,8 @@ The plan of the channel was reviewed before any circuit existed, by working
 concrete cases through it by hand. A second reading of the plan against the
 specification added three cases later, and a review of the first landing
 added cases 14 to 19. The review of the plan of Part 2 added cases 20 to
-25, and the review of the later landings cases 26 to 28. Each finding below
+25, the review of the later landings cases 26 to 29, and the review of the
+fourth landing cases 30 to 41. Each finding below
 was fixed in the plan or in the design, and names the test or run that
 covers it. A test that is not built yet is marked pending, and the same item
 stands in signoff/pending.
@@ -205,7 +206,8 @@ fix and the covering test.
        covers junctions and well isolation.
      - Pending. benches/stress.py scans all four terminals of every
        sg13_hv device and both junctions of every isolbox (tests with known
-       worst devices); the hvstress bench that runs it is not in CI yet.
+       worst devices). It runs on pump_unit, on the stacked bridge's timing
+       deck and on hvstress, outside CI.
    * - 21
      - Part 1's interlock reads each P gate between vss and vdd, which in HV
        mode puts 6.4 V across the sense inverter and says "off" while the
@@ -213,18 +215,18 @@ fix and the covering test.
      - high
      - Each Ps gate is sensed by an inverter between vsw and vhv, brought
        down through a cascoded shifter.
-     - Pending. Built in the first-cut stacked bridge (spice/hv); its
-       hand-over and interlock figures hold in both modes at four corners
-       in its own timing deck, outside CI.
+     - Pending. Built in the stacked bridge (spice/hv); overlap 5.5 to
+       9.4 ns and make-before-break 3.0 to 6.6 ns in HV mode at four
+       corners in its own timing deck, outside CI.
    * - 22
      - At slow and 3.0 V the vsw follower's Vgs rises under the pump's
        load and vhv falls 0.16 V short of the 4.45 V needed at 3.5 kOhm.
      - high
      - A budget line for vsw under load, the pump's drop cut to 0.30 V,
-       the budget closed at slow and slow_cold with ibias_scale 0.9.
-     - Pending. The first-cut pump's unit deck gives 4.50 V (slow) and
-       4.47 V (slow_cold) at the bottom of the ripple under 1.03 mA; the hv
-       bench with vsw_loaded_v is not in CI yet.
+       the budget closed at slow and slow_cold.
+     - Pending. pump_unit with the MIM pump gives 4.53 V (slow) and
+       4.47 V (slow_cold) at the bottom of the ripple under 1.03 mA, and
+       vsw 2.09 and 2.08 V under load; the hv bench is not in CI.
    * - 23
      - A waveform with equal digital charge in both phases but unequal use
        of each DAC bank leaves 0.55 nC at one sigma of unit mismatch.
@@ -235,21 +237,20 @@ fix and the covering test.
      - The CPU of CI does not close on a 2-core machine once Part 2 adds
        benches.
      - medium
-     - Part 1's benches cut first; no run over 300 s; CPU printed by
-       .ci/run.
-     - .ci/run prints wall time and CPU. dnl and trim sweep in sixteenths
-       of a code without gmin stepping (doc/failures.rst, 2.10). The startup
-       bench still takes 466 to 604 s a run, over 300 s: a clock without
-       analog edges and the trapezoidal rule were tried and not kept
-       (2.11, 2.12); pending.
+     - CPU counted in Newton iterations a run and in CI's totals (cases 34
+       and 38).
+     - .ci/run prints wall time and CPU, and every bench prints its Newton
+       iterations (newton_iterations, or traniter for startup). dnl and
+       trim sweep without gmin stepping (doc/failures.rst, 2.10).
    * - 25
      - With the pump stopped between HV pulses nothing held vhv, and the
        high-side shifters could lose their state.
      - medium
      - Normal mode between pulses; entry and exit around every HV pulse.
-     - The controller testbench checks the entry order, the 8-cycle pump
-       start, the exit order, requests during entry and exit, and reset in
-       every HV state. The analog side (hvstress) is pending.
+     - The controller testbench checks the entry order, the one-cycle
+       warm-up, the exit order (drain, then release), requests during
+       entry, warm-up, drain and release, and reset in every HV state. The
+       analog side (hvstress) is pending.
    * - 26
      - One phase hand-over in a startup run landed 29 ns after its clock
        edge, 14 pC of net charge that the circuit cannot make.
@@ -266,12 +267,116 @@ fix and the covering test.
      - low
      - Every node of the revised bridge and of the disabled OTA gets a DC
        path in each static state.
-     - Pending. Done in the first-cut stacked bridge; the OTA's pull-downs
-       and pull-ups need a layout change.
+     - Pending. With the stacked bridge in the fixture offstate converged
+       without the fallback at four corners (doc/failures.rst, 6.4), but
+       the channel keeps Part 1's bridge; the OTA's pull-downs and pull-ups
+       need a layout change.
    * - 28
      - At fast the bridge bootstraps N1's gate to 4.37 V and drives the
        skewed inverters' slow nodes from -0.65 V to +4.0 V.
      - medium
      - The stacked bridge meets the stress rule in normal mode too.
-     - Pending. The first-cut stacked bridge still overshoots by 0.10 to
-       0.26 V at fast; the row on hbridge_timing comes with it.
+     - Pending. The stacked bridge reaches 3.82 V at fast (Ns2 drain to
+       body) with rail overshoots of up to 0.2 V at many edges
+       (doc/failures.rst, 6.7).
+   * - 29
+     - The comparator's preamplifier outputs are kicked 1.1 V above vdd at
+       the latch's strobes, and the bridge's N1 gate reaches 4.62 V after
+       reset.
+     - medium
+     - Kickback kept within the rails; the bridge as in case 28. Planned
+       with the comparator's layout.
+     - Pending, with the comparator's layout.
+   * - 30
+     - The first-cut pump took 492 time points a pump period, so hv and
+       hvstress would take about 20 minutes of CPU a corner.
+     - high
+     - Fewer stages switching at instants of their own, at most 3,000
+       points a microsecond of pumping, each HV bench pumping at most 3 us.
+     - Pending. points_per_us in pump_unit and hv. The three-stage ring
+       with plate drivers straight from the phases takes 6,100 to 8,200
+       points a microsecond (doc/failures.rst, 6.9).
+   * - 31
+     - The flying capacitors were PMOS capacitors holding vdd across their
+       oxide (3.81 V at tt).
+     - high
+     - cap_cmim flying capacitors.
+     - The pump's flying capacitors are MIM (spice/hv/lewstim_pump.spice).
+       pump_unit's stress scan covers them.
+   * - 32
+     - The HV sequence kept the pump on for 16 + 2 w cycles though it
+       settles in 0.13 us.
+     - high
+     - A warm-up of at least twice the slowest pump_settle_us, in whole
+       cycles; hvpulse with 1-cycle phases.
+     - WARMUP_CYCLES is 1; pump_unit settles in 0.17 to 0.21 us at four
+       corners. The controller testbench checks the warm-up length. The
+       own row on hv is pending.
+   * - 33
+     - A bias tap for the oscillator in the drawn core stopped the startup
+       bench.
+     - medium
+     - The oscillator takes its bias from its own resistor into a diode.
+     - The oscillator's own rhigh resistor sets 17.8 to 22.3 MHz over the
+       four corners (osc_unit), f C of 2.01 mS at slow_cold.
+   * - 34
+     - A rule of 300 s of CPU a run cannot hold for startup.
+     - medium
+     - Allotments of Newton iterations a run, CI within 220 CPU-minutes
+       and 40 minutes on 8 cores.
+     - traniter in every startup run (within 60,000); CI's wall and CPU
+       times printed by .ci/run and recorded in the README.
+   * - 35
+     - Stopping the pump at the end of phase B left the last park1 drawing
+       1 mA from vhv with about 200 pF on it.
+     - high
+     - The pump runs from the warm-up to the edge that turns the bridge off.
+     - The controller testbench checks pump_en high in every bridge state
+       of an HV pulse and its fall on the exact edge that turns the bridge
+       off. hvstress is pending.
+   * - 36
+     - A normal pulse just after an HV exit ran with vsw near 2 V, charge
+       errors of nanocoulombs.
+     - high
+     - vsw is pulled to 0 actively once vhv has drained, from the pump's
+       own state; the exit waits for vsw below 0.2 V.
+     - The pump releases vsw from a bleeder tap and hv_en through a NOR:
+       vhv within 0.2 V of vdd 20 to 28 ns after byp rises, vsw below 0.2 V
+       0.18 to 0.25 us after hv_en falls (pump_unit, four corners). The
+       controller's drain and release last one cycle each. hvstress with
+       the normal pulse after an HV pulse is pending.
+   * - 37
+     - In park2 after a long phase A into a small electrode capacitance, the
+       floating electrode rises above vhv and overstresses Pc1.
+     - medium
+     - The datasheet bounds the charge of a phase over the electrode's
+       capacitance, and hvstress runs at the bound.
+     - Pending. The bound is 3.6 V - (vhv - vsw) above vhv, the pump's own
+       drop at fast (doc/failures.rst, 6.7).
+   * - 38
+     - The CPU does not close as allotted once the channel grows.
+     - medium
+     - Costs counted at 11.5 ms an iteration, allotments revised, the
+       startup record named as the first cut.
+     - Every bench prints its Newton iterations. The startup bench keeps
+       xtrtol 7, since xtrtol 20 stopped runs with the HV blocks in the
+       channel (doc/failures.rst, 6.5).
+   * - 39
+     - At fast the stacked bridge reaches 3.82 V and lewstim_levelup 3.88 V
+       (xmpa's drain kicked to -0.28 V).
+     - medium
+     - The stress row covers the level shifters as well as the bridge.
+     - lewstim_levelup holds x low while xb is high: 3.69 V worst
+       (doc/failures.rst, 1.9). The bridge is pending (case 28).
+   * - 40
+     - mem_pattern's allotment held about five accesses of the array.
+     - medium
+     - 5,000 iterations a corner; words chosen from one measured access.
+     - Pending, with the memory.
+   * - 41
+     - The pump's supply spikes and vhv ripple appear in no figure.
+     - low
+     - hv prints the delivered current's ripple and the peak current from
+       vdd.
+     - hv prints iload_ripple_pp_ua and supply_peak_ma (tests); pump_unit
+       prints supply_peak_ma, 23 to 49 mA over the four corners. Not in CI.

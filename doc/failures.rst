@@ -77,6 +77,24 @@ closes the path. The offstate bench holds the electrode's common mode near
 vdd with 10 MOhm and measures 96.6 % of the ideal discharge current (tt,
 schematic).
 
+1.9 Level shifter nodes kicked below vss
+---------------------------------------
+
+At fast, every terminal pair of the bridge and of the level shifters that
+drive it scanned from hbridge_timing's raw file, lewstim_levelup's x node was
+kicked to -0.28 V when xb fell through the gate of xmpa, which put 3.88 V
+across xmpa (ratio 1.078 against the 3.6 V of the stress rule). The
+pull-down that lets go and the other node's fall through the load's gate
+cause it. 1 um pull-downs with 18 fF on both nodes held the kicks to
+-0.035 V, but the bridge's high-side overlap grew to 12.16 ns at slow, over
+its 10 ns, and 1 um broke the threefold ratio against xmpa at 1.08 V. The
+shifter keeps 2 um pull-downs and gains xmkx, which holds x low while xb is
+high, and 18 fF from xb to vss. x then reaches -0.079 V at fast, the worst
+shifter pair is xldis.xmpa gate to source at 3.69 V (ratio 1.026), and the
+overlap at slow is 9.54 ns with the stacked bridge (hbridge_stacked deck,
+schematic). levelup_powerup stays at 0.098 to 0.115 V over the four
+corners.
+
 2. Benches and tools
 ====================
 
@@ -237,6 +255,13 @@ CI without it. The tap is therefore left out of the core until the
 oscillator joins the channel, and the trapezoidal rule was not tried again
 without it.
 
+2.13 Icarus stopping on a queue argument
+----------------------------------------
+
+A first draft of the controller testbench's high-compliance checks made
+Icarus 13 stop with a segmentation fault. The draft passed a queue to a
+task, the likely cause. Plain int arguments took its place.
+
 3. Block benches and crossings
 ==============================
 
@@ -393,3 +418,160 @@ stepping failed, and the transient fallback stopped at an isolation diode
 of the vsw-side well). A plain operating point converged at trim 0 and 16,
 and the old bridge converged in the same deck. The channel keeps the Part 1
 bridge until this is found.
+
+6.4 Stacked bridge operating points in the channel fixtures
+-----------------------------------------------------------
+
+With the stacked bridge and the pump held in normal mode in
+static_sink.inc, gmin and source stepping failed on every compliance
+operating point that started from the previous solution (at slow for the
+change from 100 Ohm to 2 kOhm, at tt for the change from phase A to B),
+and a fresh operating point at the chosen trim code failed at some corners.
+More gmin or source steps, itl1 1000, rshunt, gmin 1e-10, abstol and
+vntol, KLU, nodesets on the bridge latches and removing the stack keepers
+did not help; removing the bridge's isolation boxes helped partly. A trim
+sweep from code 0 to the chosen code after a reset, so that an operating
+point is only sought at trim 0, gave 0.040 to 0.063 % at the four corners,
+and offstate converged without the transient fallback. The stability deck
+still fell back to the transient operating point at code 63 into 2 kOhm
+(tt), and calsearch and the model bench, which step their state with alter
+and op, were not run. vsw sat at 0.24 to 0.29 V in those operating points
+with only the pump's 300 kOhm to vss, or failed, until a nodeset held it at
+0. The fixture changes were not kept, since the channel keeps Part 1's
+bridge (6.5).
+
+6.5 Start-up with the high-compliance blocks in the channel
+-----------------------------------------------------------
+
+The startup bench with the oscillator, pump and stacked bridge in
+lewstim_afe and the controller's mode outputs on three more level shifters
+stopped with "timestep too small" at xtrtol 20 at tt, ibias_scale 1.0, at
+one of three instants: the level shifters flipping on the vddd ramp
+(6.29 us), the bridge turning off after calibration (46.59 us) or after the
+pulse (160.57 us). ngspice named an isolation-box diode of the pump each
+time (xpump.xisomf or xpump.xisoca), but the waveforms saved up to the stop
+show the stacked bridge's Ps1 sense latch (poff1) in the middle of its
+transition and nothing moving in the pump. Removing one set of isolation
+boxes or another only moved the stop between those instants, and itl4 40,
+rshunt 1e12, gmin 1e-11 and gmin 1e-10 did not help. At xtrtol 7, 11 of the
+12 runs passed (38,250 to 41,395 Newton iterations a run, cal_cycles 35,
+full-scale error -0.22 to +0.48 %, net charge 4.2 to 7.3 pC, power-up
+charge 18 to 37 pC, idle current 92.8 uA at tt), and the run at fast,
+ibias_scale 1.1, stopped at 5.863 us on the supply ramps. A maximum step of
+50 ns, or reltol 5e-5, took that run past 12 us. Together with 6.4 the
+channel is not yet robust with the stacked bridge, so it keeps Part 1's
+bridge without the pump, and the startup bench keeps xtrtol 7: the cut to
+xtrtol 20 is not taken.
+
+6.6 High-compliance benches on the first-cut pump
+-------------------------------------------------
+
+The hv deck's DC search for the trim code nearest full scale failed with
+the stacked bridge at tt (gmin stepping, source stepping and the transient
+operating point, ending at xbridge.xisonc1), and it converged without the
+bridge. The deck now powers up from 0 V and uses the static reset trim
+code. Both HV decks then stopped at about 1.25 us, while vddd ramped with
+live commands: the commands are now held low until both supplies are up,
+then step to off. With phase A 0.4 us after pump_en, its 100 Ohm current
+started 11 % high and settled with a time constant of about 0.13 us, which
+gave 1.207 % of compliance, while phase B settled within a pump period; with
+1 us of park1 after pump_en the figure is 0.031 % (hv, tt, 3.0 V,
+schematic, the first-cut pump and oscillator). In hvstress at tt vsw was
+still 2.57 V 0.5 us after hv_en fell, with only the first cut's 300 kOhm
+pull-down, so the normal pulse after the HV pulse left 50.7 pC of net
+charge. The third-cut pump pulls vsw down actively (6.8).
+
+6.7 Stacked bridge stress at fast
+---------------------------------
+
+hbridge_timing of the stacked bridge at fast with bench rails, every
+terminal pair scanned, reaches 3.822 V in normal mode and 3.826 V in HV
+mode, Ns2 drain to body in both (ratio 1.062 and 1.063): the node between
+Nc2 and Ns2, which its keeper holds at vdd, is kicked up when Ns2's gate
+rises. 207 devices in each mode are over the ratio of 1, with 112 in normal
+mode and 125 in HV mode over 1.01, all rail overshoots of 10 to 200 mV at
+the logic's own edges (for example a1 and a1s at 3.74 V, and x1b kicked to
+3.80 V by its kick capacitor in HV mode), since vdd at fast is the rule's
+3.6 V. A keeper on hp with its gate at vdd let Ps1 turn-on kick hp1 0.5 V
+below vsw (4.08 V on Ps1). A PMOS, a diode and a 40 um bias leg in place of
+the ln keeper took Ns drain to body down to 3.74 V, but the offstate
+operating point then failed at tt, and a slower Ns turn-off stopped the
+transient at xisonc1. All were taken back. About 180 fF of MIM on each ln
+node was not tried. In the finding-37 case (fast, HV, park2 with only N2
+on) the largest excess of the floating electrode over vhv is
+3.6 V - (vhv - vsw), set by Pc1 gate to drain, so it is the pump's own drop
+at fast; after HV entry with e2 low, hp2 also stays at 2.59 V, below vsw,
+and Ps2 sees 3.71 V drain to gate whatever the excess.
+
+6.8 Pump and oscillator third cut
+---------------------------------
+
+Each item below was met in pump_unit or osc_unit (schematic) while the
+oscillator moved to its own bias and the pump to MIM capacitors, with its
+fix.
+
+- An rppd bias resistor ran the ring at 35 MHz at slow and stalled it at
+  slow_cold, against 24 to 25 MHz at tt and fast; the cause was not found,
+  and an rhigh resistor took its place.
+- ph1 taken from a ring node loaded by a 4/8 um inverter swung only 1.37
+  to 2.59 V with 10 ns edges; a squaring inverter now drives ph1 and ph2.
+- The bias switch between the resistor and the 0.8 V diode was barely on,
+  and moved to the vdd side.
+- Split plate drivers sized 4 and 8 um let the falling plate lead by
+  0.35 ns: vhv dipped 0.64 V and its ripple bottom was 4.38 V at slow. The
+  opposite sizing clamped the rising plate's top at vdd and put 4.14 V
+  across xg3n at fast. Drivers of 8 and 7 um, 51 pF of MIM from vhv to vsw
+  and a larger output capacitor hold the span.
+- The follower turned off with hv_en at a reset while vhv was still
+  5.1 V, so the span vhv - vsw exceeded vdd by 0.43 V (slow). The follower
+  now stays on until a NOR of hv_en and a bleeder tap at 0.38 vhv releases
+  vsw. A cascoded PMOS detector tried first held 4.46 V drain to source at
+  entry (fast).
+- With the bypass turned on by hv_en low as well as by byp, it turned off
+  only at the rise of hv_en, racing vsw, and xg3n saw 3.8 V (fast). The
+  bypass follows byp alone, which the controller drops a cycle ahead of
+  hv_en.
+- A 20 um vsw release device kicked gp1 to -0.17 V; 8 um releases vsw in
+  0.18 to 0.37 us.
+- The ring's enable edges kicked a floating starve node to 4.05 V and a
+  tied one to -0.14 V at fast. Rail ties that turn off over about 10 ns at
+  enable, and on at once at disable, leave the oscillator and pump at 0.93
+  of the rule's limit at tt.
+- The follower gate fg is still pushed above vdd at the second entry at
+  fast: xr3n drain to source 3.656 V, ratio 1.016, with about 60 devices
+  between 1.0 and 1.016 by overshoots of 30 to 55 mV at logic edges.
+
+6.9 Pump time steps at 20 and 10 MHz
+------------------------------------
+
+The target is 3,000 accepted time points a microsecond of pumping at the
+fastest corner, at Gear and reltol 1e-4 (pump_unit, schematic).
+
+1. 20 MHz, three-stage ring, split plate drivers: 7,342 at tt.
+2. 20 MHz, drivers sized to rise first: 9,435 at tt (27 MHz).
+3. 20 MHz, plate drivers straight from the phases, cap_cmim flying
+   capacitors: 6,138 to 8,188 over the four corners (8,188 at fast). trtol
+   20 gave 5,525 at fast but stopped at tt and slow_cold; reltol 1e-3
+   with trtol 20 stopped at fast. The oscillator alone stopped at some
+   corner with trtol 20, reltol 1e-3, abstol, vntol, rshunt 1e9 or itl4 50.
+4. 10 MHz with 206 pF flying capacitors (f C unchanged), trtol 7: 4,266 at
+   fast. About 240 points a period went to the two plate transitions and
+   150 between them, mostly the ring's own edges. Plate drivers a quarter
+   the size gave 4,259: slower edges alone cut nothing.
+5. An RC relaxation oscillator with a six-transistor Schmitt trigger took
+   176 points a period alone at 7 MHz, but stopped the pump deck with
+   "timestep too small" at the trigger's switching (0.45 to 1.04 us) in
+   every variant tried, so the ring stayed.
+6. 10 MHz with MIM output and vsw capacitors, the shifter cascodes' n-well
+   rings tied to their own wells (a zero-bias isolation box stopped trtol
+   20 at 4.09 us), trtol 20 and a 2 ns maximum step: 2,410, 2,296, 2,101
+   and 2,862 at tt, slow, slow_cold and fast, within the target, with every
+   other figure within 1 mV and 1 ns of trtol 7 (3,512 to 4,272). Without
+   the 2 ns limit trtol 20 stopped in quiet stretches at xisomf.
+
+The MOS output and vsw capacitors cost 0.25 V of vhv at slow_cold through
+their 10 um channels, and the MIM ones do not. The hv and hvstress decks use
+the options of item 6 and take 2,543 to 2,675 points a microsecond of
+pumping at tt and slow, but 48,085 to 57,534 Newton iterations a run
+against allotments of 30,000 and 25,000, and they stopped at xbridge.xisonc1
+at slow_cold and fast (hv, 3.0 V) and at fast (hvstress).

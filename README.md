@@ -13,10 +13,16 @@ precision reference.
 The specification's second part adds a high-compliance mode (a charge pump
 lifts the bridge's high side to about vdd + vsw, so full scale holds into
 3.5 kOhm from 3.0 V) and a 128-word amplitude memory for shaped waveforms.
-The controller already runs the high-compliance sequence. The oscillator,
-pump and stacked bridge exist as first cuts under spice/hv and are not in
-the channel yet, and the memory is not started. signoff/pending lists every
-row and part of it that is not built, with the reason.
+The controller runs the high-compliance sequence: the bypass opens a cycle
+ahead of the pump, one cycle of warm-up, the pump running through every
+bridge state of the pulse, then one cycle for vhv to drain and one for vsw
+to be released. The oscillator, the MIM charge pump at 10 MHz and the
+stacked bridge are under spice/hv with their own decks, run by hand, and
+are not in the channel yet: with the stacked bridge in the channel the
+startup bench stopped in one of twelve runs and the static benches'
+operating points failed (doc/failures.rst, 6.4 and 6.5). The memory is not
+started. signoff/pending lists every row and part of Part 2 that is not
+built or not met, with the reason and the best figure.
 
 ## 1. Block diagram
 
@@ -52,15 +58,16 @@ script under layout/.
 | lewstim_levelup, lewstim_leveldown | 1.2 V to vdd and vdd to 1.2 V shifters; levelup holds its output low while vddd is absent | schematic only |
 | lewstim_ctrl (rtl/) | calibration SAR, pulse sequencer and the high-compliance entry and exit, SystemVerilog | stock OpenROAD flow (flow/) |
 
-The first cuts of the high-compliance blocks are listed in the table below.
-None of them is in spice/lewstim_afe.spice, and their figures come from their
-own decks under benches/hv, run by hand through benches/hv/lewstim_hv.toml.
+The high-compliance blocks are listed in the table below. None of them is
+in spice/lewstim_afe.spice, and their figures come from their own decks
+under benches/hv, run by hand through benches/hv/lewstim_hv.toml
+(schematic).
 
 | Cell (spice/hv) | Contents | State |
 |---|---|---|
-| lewstim_osc | current-starved five-stage ring biased from a core tap (a bench mirror stands in for it), complementary phases | 19.9 MHz at tt; ring nodes kicked above vdd at enable and disable |
-| lewstim_pump | vsw follower in an isolated p-well, cross-coupled doubler with 100 pF flying capacitors, drivers from vsw, bypass PMOS with its gate in [vsw, vhv], bleeder | headroom closed at slow and slow_cold; stress rule, operating point and time steps open |
-| lewstim_hbridge (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; compliance operating point at slow and overshoot at fast open |
+| lewstim_osc | three-stage current-starved ring biased from its own rhigh resistor into a diode, complementary phases | 8.4 to 11.0 MHz over the four corners |
+| lewstim_pump | vsw follower in an isolated p-well, cross-coupled doubler with 206 pF MIM flying capacitors, MIM output and vsw capacitors (574,000 um2 of MIM in all), plate drivers from vsw, bypass PMOS with its gate in [vsw, vhv], vsw release from a bleeder tap | headroom and cost met at four corners; stress 1.016 at fast; operating point only through gmin stepping |
+| lewstim_hbridge (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; stress 1.06 at fast; the channel's static operating points fail with it |
 
 ## 2. Results
 

@@ -599,24 +599,25 @@ def analysis_seconds(path):
 
 
 def newton_iterations(path):
-    """Newton iterations of a whole run, its operating points and sweeps ('Total iterations')
-    and its transients ('Transient iterations') together, as 'rusage' last printed them."""
+    """Newton iterations of a whole run, as 'rusage' last printed them. ngspice's
+    'Total iterations' counts the operating points, sweeps and transients together,
+    so it stands for the run, and a log with only 'Transient iterations' gives those."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise DataError(f"cannot read {path}: {error}") from None
-    counts = {label: re.findall(rf"^{label} = (\S+)$", text, re.M) for label in ("Total iterations", "Transient iterations")}
-    if not any(counts.values()):
-        raise DataError(f"{path}: rusage printed no iteration count")
-    total = 0
-    for label, found in counts.items():
+    counts = []
+    for label in ("Total iterations", "Transient iterations"):
+        found = re.findall(rf"^{label} = (\S+)$", text, re.M)
         if found:
             try:
-                total += int(found[-1])
+                counts.append(int(found[-1]))
             except ValueError:
                 raise DataError(f"{path}: {label} {found[-1]} is not a whole number") from None
-    return {"newton_iterations": total}
+    if not counts:
+        raise DataError(f"{path}: rusage printed no iteration count")
+    return {"newton_iterations": max(counts)}
 
 
 def run_figures(path):

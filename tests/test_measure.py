@@ -314,12 +314,15 @@ def test_newton_iterations_from_log(tmp_path):
 
 def test_whole_run_iterations(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Total iterations = 40\nTransient iterations = 7\nTotal iterations = 412\n"
+    # the last counts of the run, the total holding the transient's own
+    log.write_text("Total iterations = 40\nTransient iterations = 7\nTotal iterations = 3412\n"
                    "Transient iterations = 3105\nTransient iterations for the last time point = 9\n")
-    assert measure.newton_iterations(str(log)) == {"newton_iterations": 3517}
+    assert measure.newton_iterations(str(log)) == {"newton_iterations": 3412}
     log.write_text("Total iterations = 1250\nTotal analysis time (seconds) = 4\n")
     assert measure.main(["iterations", str(log)]) == 0
     assert measure.newton_iterations(str(log))["newton_iterations"] == 1250
+    log.write_text("Transient iterations = 24817\n")
+    assert measure.newton_iterations(str(log))["newton_iterations"] == 24817
 
 
 def test_whole_run_iterations_missing_or_garbled_fails(tmp_path):

@@ -26,9 +26,9 @@
 .param t_after=1u
 
 * Electrode capacitance in series with 100 Ohm. The charge of one HV phase
-* (t_phase at full scale) over it is the datasheet's bound of charge over
-* capacitance, which sets how far the floating electrode rises above vhv in
-* park2.
+* (t_phase at full scale) over it sets how far the floating electrode rises
+* above vhv in park2. The deck must run at the datasheet's bound of charge
+* over capacitance; 10 nF stands in until that bound is set.
 .param cel=10n
 
 .param t_byp={t_up}

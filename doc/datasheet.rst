@@ -118,10 +118,15 @@ inside the channel.
      - digital output
      - vddd
      - calibration finished, pulses accepted
+   * - hv
+     - digital input
+     - vddd
+     - high-compliance mode for the next pulse, read only in the off state
+       (section 12; the pump is not in the channel yet)
    * - busy
      - digital output
      - vddd
-     - a pulse is running
+     - a pulse is running, with its high-compliance entry and exit
 
 4. Operation
 ============
@@ -244,16 +249,19 @@ electrode shorted.
 
 Every figure in this section comes from one run of `.ci/run` on a clean
 clone of commit 3afae50, which ran `signoff run signoff/lewstim.toml`
-(verdict SIGNOFF PASS). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
-85 C, wcs passives), slow_cold (ss, 3.0 V, 0 C, wcs) and fast (ff, 3.6 V,
-0 C, bcs), with vddd at 1.2, 1.08, 1.08 and 1.32 V. Min and max are taken
-over every run that the conditions name, and typ is the tt run at
-ibias_scale 1.0 (for mismatch rows, the mean of the 30 samples). Unless a
-row says otherwise, the netlist is X: lewstim_core and lewstim_ota from
-their extracted layouts (Magic's capacitance-only netlist with parallel
-fingers merged), and the bridge, comparator and level shifters from their
-schematics with estimated wire loads. signoff labels such rows "met on the
-schematic", because the blocks that are not drawn yet are schematics.
+(verdict SIGNOFF PASS), except the rows of the startup, hbridge_timing and
+levelup_power benches, which changed with the level shifter's new keeper
+(doc/failures.rst, 1.9) and come from the run of 5e03b8d. The corners are tt
+(3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), slow_cold (ss, 3.0 V, 0
+C, wcs) and fast (ff, 3.6 V, 0 C, bcs), with vddd at 1.2, 1.08, 1.08 and
+1.32 V. Min and max are taken over every run that the conditions name, and
+typ is the tt run at ibias_scale 1.0 (for mismatch rows, the mean of the 30
+samples). Unless a row says otherwise, the netlist is X: lewstim_core and
+lewstim_ota from their extracted layouts (Magic's capacitance-only netlist
+with parallel fingers merged), and the bridge, comparator and level shifters
+from their schematics with estimated wire loads. signoff labels such rows
+"met on the schematic", because the blocks that are not drawn yet are
+schematics.
 
 The specification's rows are given in the table below.
 
@@ -327,9 +335,9 @@ The specification's rows are given in the table below.
      - compliance, X
    * - Net charge, 50 us per phase full-scale pulse into 1 kOhm and 1 uF
      - 4 corners, 3 bias points
-     - 1.00 pC
-     - 1.16 pC
-     - 1.16 pC
+     - 0.99 pC
+     - 1.14 pC
+     - 1.15 pC
      - 250 pC
      - startup, X
    * - Calibration time, reset release to cal_done
@@ -348,9 +356,9 @@ The specification's rows are given in the table below.
      - startup, X
    * - Electrode charge from the supply ramp to the first pulse
      - 4 corners, 3 bias points
-     - 2.86 pC
-     - 3.08 pC
-     - 3.47 pC
+     - 2.90 pC
+     - 3.18 pC
+     - 3.78 pC
      - 250 pC
      - startup, X
    * - Phase margin of the regulated cascode, codes 1 and 63, 100 Ohm and
@@ -401,23 +409,23 @@ table below.
      - calsearch, X
    * - High-side overlap of P1 and P2 at 5 kOhm, worse direction
      - 4 corners
-     - 4.12 ns
-     - 5.34 ns
-     - 7.61 ns
+     - 4.26 ns
+     - 5.61 ns
+     - 8.27 ns
      - 0 to 10 ns
      - hbridge_timing, schematic
    * - Low-side make-before-break at 500 Ohm, worse direction
      - 4 corners
-     - 3.38 ns
-     - 4.48 ns
-     - 6.62 ns
+     - 3.53 ns
+     - 4.77 ns
+     - 7.23 ns
      - at least 0.5 ns
      - hbridge_timing, schematic
    * - Level shifter output with its input low while the supplies come up
      - 4 corners, four supply orders, two loads
-     - 0.105 V
-     - 0.111 V
-     - 0.126 V
+     - 0.098 V
+     - 0.107 V
+     - 0.115 V
      - 0.3 V
      - levelup_power, schematic
    * - Comparator decision offset, worse prior decision
@@ -594,8 +602,9 @@ lewstim_ctrl is synthesised and placed and routed on sg13g2_stdcell by the
 kit's stock OpenROAD flow (flow/run.sh, 1 MHz, seed 7). It is timed after
 routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 one at a time, with the flow's extracted parasitics and a 5 % derate. The
-results of the ctrl_flow bench in the CI run of section 5 are given in the
-table below; the flow itself took 190 s of wall time on 2 cores.
+results of the ctrl_flow bench in the CI run of 5e03b8d, after the
+controller gained its high-compliance states, are given in the table below;
+the flow itself took 186 s of wall time on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -608,22 +617,23 @@ table below; the flow itself took 190 s of wall time on 2 cores.
      - 0
      - 0
    * - worst setup slack, slow corner
-     - 9.637 ns
+     - 9.632 ns
      - at least 0
    * - worst setup slack, fast corner
-     - 9.852 ns
+     - 9.851 ns
      - at least 0
    * - worst hold slack, slow corner
      - 0.311 ns
      - at least 0
    * - worst hold slack, fast corner
-     - 0.102 ns
+     - 0.101 ns
      - at least 0
    * - fanout, slew and capacitance violations, both corners
      - 0
      -
    * - controller testbench failures (ctrl_bench, model at tt parameters)
-     - 0 in 155 calibrations, 8 pulses and 10 resets
+     - 0 in 164 calibrations, 26 pulses (13 in high-compliance mode) and
+       19 resets
      - 0
    * - unknown outputs after reset (ctrl_reset)
      - 0
@@ -633,9 +643,9 @@ The worst setup path at both corners is the 10 ns bound on rst_n into its
 synchroniser. The worst path between registers has 496.3 ns of setup slack
 at the slow corner, set by the 500 ns input budget given to the core's
 inputs. The worst hold path is at the outputs at the fast corner, after the
-flow's repair step inserted 17 hold buffers. The controller has 366 cells
-(64 flip-flops, 21 clock buffers, 74 repair buffers and 207 logic cells)
-and 1897 fillers.
+flow's repair step inserted its buffers. The controller has 466 cells
+(72 flip-flops, 21 clock buffers, 8 clock inverters, 77 repair buffers and
+288 logic cells) and 2342 fillers, at 48 % utilisation.
 
 The controller's testbench (tb/lewstim_ctrl_tb.sv, ctrl_bench bench) runs in
 Icarus around the channel model at its typical parameters. It calibrates
@@ -644,10 +654,15 @@ range in quarter steps and past both rails, checks every comparator decision
 against the replica current, the search path, the hold before each release
 and the residue within half a step, runs pulses with amp and width at their
 ends, checks that requests before cal_done, during a pulse and with amp or
-width 0 are ignored, asserts reset in each of the ten controller states,
-and checks the bridge order with the discharge device only in off. The
-reset test (ctrl_reset bench) starts every input and state unknown and finds
-no unknown output after reset.
+width 0 are ignored, asserts reset in each controller state, and checks
+the bridge order with the discharge device only in off. For the
+high-compliance mode it checks the order and length of the bypass, warm-up,
+drain and release steps, every mode change with the bridge off, pump_en high
+in every bridge state of an HV pulse and falling on the edge that turns the
+bridge off, requests timed into each HV step (ignored), a normal pulse right
+after the release, and reset in every HV state. The reset test (ctrl_reset
+bench) starts every input and state unknown and finds no unknown output
+after reset.
 
 .. figure:: layout_ctrl.png
    :width: 80 %
@@ -684,7 +699,191 @@ Even the wide-band figure is under 1/2000 of one trim step at the replica
 (about 0.9 uA) and below the comparator's decision offset, so noise does not
 move the calibration.
 
-12. What was not run
+12. High-compliance mode
+========================
+
+In high-compliance mode the bridge's high side runs from vhv, about
+vdd + vsw, where vsw is a rail one NMOS gate-source voltage below vdd. A
+cross-coupled doubler with MIM flying capacitors, clocked by a starved ring
+oscillator, lifts vhv, and a stacked bridge (a switch over a cascode on each
+side, the low-side cascodes in isolated p-wells) keeps every device within
+3.6 V. In normal mode vsw is 0 and a bypass PMOS ties vhv to vdd. The
+oscillator, the pump and the stacked bridge exist as separate blocks under
+spice/hv and are not yet in the channel, whose bridge is Part 1's. Every
+figure of this section is from a deck run by hand on the schematics through
+benches/hv/lewstim_hv.toml.
+
+12.1 Sequence
+-------------
+
+The controller samples hv in the off state only, and calibration always runs
+in normal mode. Between pulses the hardware stays in normal mode, so the
+mode costs nothing when idle. The steps of an HV pulse are given in the
+table below, in 1 MHz cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 10 30
+
+   * - Step
+     - Outputs
+     - Cycles
+     - Reason
+   * - bypass
+     - byp low, bridge off, sink disabled
+     - 1
+     - the bypass opens while vsw is still 0
+   * - warm-up
+     - hv_en and pump_en high together
+     - 1
+     - at least twice the slowest pump settling
+   * - pulse
+     - park1, phase A, park2, phase B, park1, the pump running
+     - 8 + 2 width
+     - park draws the sink's current from vhv
+   * - drain
+     - bridge off, pump_en low and byp high on the same edge
+     - 1
+     - vhv drains into vdd through the bypass
+   * - release
+     - hv_en low, busy still high
+     - 1
+     - the pump pulls vsw to 0 once vhv is near vdd
+
+A reset returns hv_en, byp and pump_en to normal mode at once. The pump
+holds the order by itself: the vsw follower stays on until a NOR of hv_en
+and a tap of the vhv bleeder releases it, so the span vhv - vsw never
+exceeds vdd.
+
+12.2 Pump
+---------
+
+The pump runs at about 10 MHz with 206 pF flying capacitors, which keeps
+f C at 2.19 mS at slow with wcs capacitance. Its capacitors are all MIM,
+574,000 um2 in all, which once drawn lie above the channel's other blocks.
+The figures of the pump_unit deck (oscillator and pump, 1.03 mA drawn from
+vhv from pump_en, then released, an exit and a reset; schematic) are given
+in the table below. slow and slow_cold run at 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - pump frequency (MHz)
+     - 9.57
+     - 9.69
+     - 8.37
+     - 10.98
+   * - vhv at the bottom of its ripple under 1.03 mA (V, 4.45 needed)
+     - 5.38
+     - 4.79
+     - 4.73
+     - 5.98
+   * - vhv ripple, peak to peak (V)
+     - 0.115
+     - 0.095
+     - 0.127
+     - 0.127
+   * - settling, pump_en to vhv within 2 % (us)
+     - 0.25
+     - 0.26
+     - 0.30
+     - 0.21
+   * - vhv within 0.2 V of vdd after byp rises (us)
+     - 0.035
+     - 0.045
+     - 0.040
+     - 0.029
+   * - vsw below 0.2 V after hv_en falls (us)
+     - 0.27
+     - 0.37
+     - 0.28
+     - 0.22
+   * - supply current from vdd while pumping, mean and peak (mA)
+     - 2.79, 30.3
+     - 2.59, 22.5
+     - 2.56, 25.3
+     - 3.15, 38.0
+   * - largest device voltage over 3.6 V (ratio)
+     - 0.93
+     - 0.85
+     - 0.87
+     - 1.016
+
+The peak current from vdd flows at every plate transition, twice a period,
+and assumes that vdd is an ideal supply at the pump. The supply's own
+decoupling was not part of any run. At fast, the follower's gate is pushed
+above vdd at the second entry (3.656 V across xr3n), which is over the
+stress rule and open.
+
+12.3 Compliance and stress
+--------------------------
+
+The hv deck runs the oscillator, pump, stacked bridge, the sink and the
+level shifters at 3.0 V, with trim and code as static inputs: HV entry with
+the pump started into full-scale load in park1, then phase A and phase B,
+each into 100 Ohm and then 3.5 kOhm, and the exit. Its figures are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 13 13 13 13
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - current into 3.5 kOhm against 100 Ohm, worse phase (%)
+     - 0.039
+     - 0.045
+     - 0.036
+     - 0.036
+   * - pump settling into full-scale load (us)
+     - 0.20
+     - 0.22
+     - 0.25
+     - 0.17
+   * - vsw under full-scale load (V)
+     - 2.16
+     - 2.11
+     - 2.09
+     - 2.22
+   * - delivered current's ripple within a pump period, peak to peak (uA)
+     - 123
+     - 87
+     - 101
+     - 161
+   * - peak current from vdd (mA)
+     - 44
+     - 34
+     - 38
+     - 53
+
+The hvstress deck runs an HV pulse into 100 Ohm and 10 nF, the exit, a
+normal pulse right after it, and an HV pulse cut by a reset, at the corner's
+own vdd. The HV pulse left 40.4 pC at tt and 12.6 pC at fast, and the normal
+pulse after it 63.2 pC and 5.6 pC. The largest device voltage was 3.606 V
+at tt and 3.948 V at fast, both across Nc1's gate and source, whose source
+is kicked below vss at fast (ratios 1.0018 and 1.097).
+
+In park2 after phase A the floating electrode rises above vhv by the charge
+of the phase over the electrode's capacitance. Pc1's gate to drain then
+holds (vhv - vsw) plus that excess, so the excess must stay below
+3.6 V - (vhv - vsw), which at fast, where vhv - vsw is close to vdd, is the
+pump's own drop under load. In the stacked bridge's own deck at fast the
+bound was 0 V with ideal rails at exactly vdd + vsw and 0.10 V with vhv
+0.1 V lower. The charge of one phase over the electrode's capacitance must
+stay below that bound, and hvstress has not yet run at it. The stacked
+bridge's timing deck also puts 3.82 V on Ns2 drain to body at fast in both
+modes. The mode is therefore not yet within the stress rule at fast.
+
+13. What was not run
 ====================
 
 The following were not run, or were run only in part:
@@ -705,7 +904,12 @@ The following were not run, or were run only in part:
 * DRC density and antenna rules were not run on the sink. The controller's
   GDS was checked once with the kit's full KLayout rule set (density off)
   outside CI, with zero errors; CI does not repeat it.
-* The startup bench takes 350 to 470 s of CPU per run, above the plan's
-  300 s.
+* The high-compliance blocks are not in the channel, and their decks run by
+  hand, not in CI: hvstress ran at tt and fast only, hvpulse was not run in
+  high-compliance mode, and the current against load in high-compliance
+  mode was not swept.
+* comparator_decide and the model bench's comparator run take more Newton
+  iterations a run than their allotment of 20,000 (about 100,000 and
+  40,000).
 * The cal_mismatch_stretch row (1 % under mismatch, stretch) is missed by
   one of 30 samples (+1.08 %).

@@ -224,9 +224,11 @@ fix and the covering test.
      - high
      - A budget line for vsw under load, the pump's drop cut to 0.30 V,
        the budget closed at slow and slow_cold.
-     - Pending. pump_unit with the MIM pump gives 4.53 V (slow) and
-       4.47 V (slow_cold) at the bottom of the ripple under 1.03 mA, and
-       vsw 2.09 and 2.08 V under load; the hv bench is not in CI.
+     - Pending. pump_unit with the MIM pump at 10 MHz gives 4.79 V (slow)
+       and 4.73 V (slow_cold) at the bottom of the ripple under 1.03 mA,
+       and hand runs of hv give vsw 2.09 to 2.22 V under load and
+       hv_compliance 0.036 to 0.045 % at four corners; the hv bench is not
+       in CI.
    * - 23
      - A waveform with equal digital charge in both phases but unequal use
        of each DAC bank leaves 0.55 nC at one sigma of unit mismatch.
@@ -293,9 +295,11 @@ fix and the covering test.
      - high
      - Fewer stages switching at instants of their own, at most 3,000
        points a microsecond of pumping, each HV bench pumping at most 3 us.
-     - Pending. points_per_us in pump_unit and hv. The three-stage ring
-       with plate drivers straight from the phases takes 6,100 to 8,200
-       points a microsecond (doc/failures.rst, 6.9).
+     - Pending. points_per_us in pump_unit and hv. After three attempts at
+       20 MHz (6,100 to 9,400 points a microsecond) the pump runs at 10 MHz:
+       2,101 to 2,862 in pump_unit at trtol 20 with a 2 ns step, but 3,420
+       to 4,592 in hv at the default trtol, which hv needs to run at every
+       corner (doc/failures.rst, 6.9).
    * - 31
      - The flying capacitors were PMOS capacitors holding vdd across their
        oxide (3.81 V at tt).
@@ -309,16 +313,16 @@ fix and the covering test.
      - high
      - A warm-up of at least twice the slowest pump_settle_us, in whole
        cycles; hvpulse with 1-cycle phases.
-     - WARMUP_CYCLES is 1; pump_unit settles in 0.17 to 0.21 us at four
-       corners. The controller testbench checks the warm-up length. The
-       own row on hv is pending.
+     - WARMUP_CYCLES is 1; pump_unit settles in 0.21 to 0.30 us and hv in
+       0.17 to 0.25 us at four corners. The controller testbench checks the
+       warm-up length. The own row on hv is pending.
    * - 33
      - A bias tap for the oscillator in the drawn core stopped the startup
        bench.
      - medium
      - The oscillator takes its bias from its own resistor into a diode.
-     - The oscillator's own rhigh resistor sets 17.8 to 22.3 MHz over the
-       four corners (osc_unit), f C of 2.01 mS at slow_cold.
+     - The oscillator's own rhigh resistor sets 8.4 to 11.0 MHz over the
+       four corners (osc_unit), f C of 2.19 mS at slow with wcs capacitance.
    * - 34
      - A rule of 300 s of CPU a run cannot hold for startup.
      - medium
@@ -341,8 +345,8 @@ fix and the covering test.
      - vsw is pulled to 0 actively once vhv has drained, from the pump's
        own state; the exit waits for vsw below 0.2 V.
      - The pump releases vsw from a bleeder tap and hv_en through a NOR:
-       vhv within 0.2 V of vdd 20 to 28 ns after byp rises, vsw below 0.2 V
-       0.18 to 0.25 us after hv_en falls (pump_unit, four corners). The
+       vhv within 0.2 V of vdd 29 to 45 ns after byp rises, vsw below 0.2 V
+       0.22 to 0.37 us after hv_en falls (pump_unit, four corners). The
        controller's drain and release last one cycle each. hvstress with
        the normal pulse after an HV pulse is pending.
    * - 37
@@ -378,5 +382,6 @@ fix and the covering test.
      - low
      - hv prints the delivered current's ripple and the peak current from
        vdd.
-     - hv prints iload_ripple_pp_ua and supply_peak_ma (tests); pump_unit
-       prints supply_peak_ma, 23 to 49 mA over the four corners. Not in CI.
+     - hv prints iload_ripple_pp_ua and supply_peak_ma (tests): 87 to
+       161 uA and 34 to 53 mA over the four corners in hand runs; the
+       datasheet gives both. Not in CI.

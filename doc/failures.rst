@@ -570,8 +570,11 @@ fastest corner, at Gear and reltol 1e-4 (pump_unit, schematic).
    the 2 ns limit trtol 20 stopped in quiet stretches at xisomf.
 
 The MOS output and vsw capacitors cost 0.25 V of vhv at slow_cold through
-their 10 um channels, and the MIM ones do not. The hv and hvstress decks use
-the options of item 6 and take 2,543 to 2,675 points a microsecond of
-pumping at tt and slow, but 48,085 to 57,534 Newton iterations a run
-against allotments of 30,000 and 25,000, and they stopped at xbridge.xisonc1
-at slow_cold and fast (hv, 3.0 V) and at fast (hvstress).
+their 10 um channels, and the MIM ones do not. With the options of item 6
+the hv deck took 2,543 and 2,675 points a microsecond of pumping at slow and
+tt, but stopped at xbridge.xisonc1 at slow_cold and fast (3.0 V), and
+hvstress stopped there at fast. At the default trtol, with the 2 ns step
+kept, both decks ran at every corner tried: hv at 3,420 to 4,592 points a
+microsecond and 61,780 to 79,842 transient iterations, hvstress at 76,626
+(tt) and 87,445 (fast), against allotments of 30,000 and 25,000. The HV
+decks keep the default trtol.

@@ -105,9 +105,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Gear at reltol 1e-4 with trtol 20 and a 2 ns maximum step, as the pump's
-* own deck runs: trtol 20 without the step limit stopped in quiet stretches.
-option method=gear reltol=1e-4 trtol=20
+* Gear at reltol 1e-4 with a 2 ns maximum step. trtol 20, which the pump's
+* own deck takes, stopped this deck at slow_cold and fast at xbridge.xisonc1.
+option method=gear reltol=1e-4
 tran 2n $&t_stop 0 2n
 write hvstress.raw
 

@@ -59,7 +59,7 @@ xwgn2  gn2  0   cparasitic c=20f
 xwdis  dis  0   cparasitic c=20f
 
 * ---------------------------------------------------------------- bridge, load and a 1 mA sink
-xdut   vdd 0 vhv vsw e1 e2 sink gp1 gp2 gn1 gn2 dis lewstim_hbridge
+xdut   vdd 0 vhv vsw e1 e2 sink gp1 gp2 gn1 gn2 dis lewstim_hbridge_hv
 rload  e1   e2  1k
 xce1   e1   0   cparasitic c=0.2p
 xce2   e2   0   cparasitic c=0.2p

@@ -76,7 +76,7 @@ XLpe   vdd vddd 0 pep  hpe  lewstim_levelup
 * The replica is disabled, so its drain and the comparator tap go to rails.
 Xcore  vdd 0 ibias t4 t3 t2 t1 t0 hf c5 c4 c3 c2 c1 c0 hse re cg x sink rep vxref ib_ota ib_cmp lewstim_core
 Xota   vdd 0 vxref x cg ib_ota hse                                lewstim_ota
-Xbridge vdd 0 vhv vsw e1 e2 sink hp1 hp2 hn1 hn2 hds              lewstim_hbridge
+Xbridge vdd 0 vhv vsw e1 e2 sink hp1 hp2 hn1 hn2 hds              lewstim_hbridge_hv
 Xosc   vdd 0 hpe ph1 ph2                                          lewstim_osc
 Xpump  vdd 0 vhv vsw ph1 ph2 hhe hby                              lewstim_pump
 Brep   rep    0  v = v(vdd)/2

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* lewstim_hbridge.spice    Stacked output H-bridge with interlocked drivers
+* lewstim_hbridge_hv.spice    Stacked output H-bridge with interlocked drivers
 * ------------------------------------------------------------------------------
 
-.subckt lewstim_hbridge vdd vss vhv vsw e1 e2 sink gp1 gp2 gn1 gn2 dis
+.subckt lewstim_hbridge_hv vdd vss vhv vsw e1 e2 sink gp1 gp2 gn1 gn2 dis
 
 * ---------------------------------------------------------------- switches
 * The high side runs in the domain [vsw, vhv] and the low side in [0, vdd],
@@ -270,4 +270,4 @@ xs6p2   dhi   q6    vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1        $ keeps 
 xs6n3   dlow  dhi   vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1        $ drives both Ps request gates
 xs6p3   dlow  dhi   vdd   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1        $ drives both Ps request gates
 
-.ends lewstim_hbridge
+.ends lewstim_hbridge_hv

@@ -394,6 +394,7 @@ def startup(table, vddd):
 
 LOAD_BAND = 0.05
 SHORTEST_STATE = 50e-9
+UNLOADED_WINDOW = 100e-9
 
 
 def level_over(times, values, window):
@@ -538,6 +539,7 @@ def high_compliance(table, vddd):
     phase = column(table, "ph1", len(times))
     resistance = column(table, "rload", len(times))
     pump = column(table, "sig_pump_en", len(times))
+    released = column(table, "sig_hv_en", len(times))
     supply = column(table, "isupply", len(times))
     a_windows, b_windows = phase_windows(times, table, threshold, SHORTEST_STATE)
     if len(a_windows) != 1 or len(b_windows) != 1:
@@ -569,6 +571,17 @@ def high_compliance(table, vddd):
     figures["pump_settle_us"] = (reached[0] - starts[0]) * 1e6
     figures["vsw_loaded_v"] = min(min(period_means(times, switched, found)) for found in heavy)
     figures["vhv_loaded_a_v"], figures["vhv_loaded_b_v"] = loaded
+
+    # vsw unloaded at the end of the drain, where the pump is off and the
+    # follower still on
+    releases = [edge for edge in edges(times, released, threshold, False) if edge > stops[0]]
+    if not releases:
+        raise DataError("hv_en does not fall after the pump stops")
+    if releases[0] - UNLOADED_WINDOW < stops[0]:
+        raise DataError(f"the drain lasts less than {UNLOADED_WINDOW * 1e9:g} ns")
+    unloaded = integrate(times, switched, releases[0] - UNLOADED_WINDOW, releases[0]) / UNLOADED_WINDOW
+    figures["vsw_unloaded_v"] = unloaded
+    figures["vsw_drop_v"] = unloaded - figures["vsw_loaded_v"]
 
     # cost and ripple
     figures["points_per_us"] = points_per_us(times, starts[0], stops[0])

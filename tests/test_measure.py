@@ -662,14 +662,17 @@ NOMINAL_LOADS = ((100.0, 3.5e3), (100.0, 3.5e3))
 
 
 def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sign_b=-1.0, loads=NOMINAL_LOADS,
-             lower_vsw="b", ripple=(0.2e-3, 0.2e-3), recovery=(0.5, 0.5), switching=True, supply_peaks=(30e-3, 25e-3)):
+             lower_vsw="b", ripple=(0.2e-3, 0.2e-3), recovery=(0.5, 0.5), switching=True, supply_peaks=(30e-3, 25e-3),
+             drain=1e-6):
     """One HV run as the hv bench makes it: pump start at 1 us, park1 at 9 us, A 14 to 19 us,
     park2, B 20 to 25 us, park1 to 27 us, then exit. Each phase holds its first load for 2.4 us
     and, after a 100 ns ramp, its second to the end. The pump's ripple rides on every signal,
     and the loop's recovery fills the first tenth of each load. The bridge follows the commands
     by two samples. A drop is the loss of current
     from the first load to the second, and ripple and recovery are given for each load. The
-    supply draws 2 mA while the pump runs, with one spike of supply_peaks in each phase."""
+    supply draws 2 mA while the pump runs, with one spike of supply_peaks in each phase. hv_en
+    stays high for the drain after the pump stops, with vsw unloaded at 2.3 V until 0.3 us after
+    hv_en falls, when the pump releases it."""
     times = [k * HV_STEP for k in range(6000)]
     phases = ((14e-6, 19e-6), (20e-6, 25e-6))
     tail_stop = 27e-6
@@ -691,6 +694,7 @@ def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sig
         return level * (1.0 if t >= recovered else recovery[heavy]) + ripple[heavy] * ripple_now
 
     (a_start, a_stop), (b_start, b_stop) = phases
+    release = tail_stop + drain
     spikes = {round((start + 1e-6) / HV_STEP): peak for (start, _), peak in zip(phases, supply_peaks)}
     load, vhv, vsw, ph1, supply = [], [], [], [], []
     for t, ripple_now in zip(times, wave):
@@ -711,7 +715,9 @@ def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sig
         # vsw is lowest under 100 Ohm, which must not count
         heavy = phases[0] if lower_vsw == "a" else phases[1]
         heavy_start = heavy[0] + LOW_LOAD_SPAN + LOAD_RAMP
-        if not on:
+        if tail_stop <= t < release + 0.3e-6:
+            vsw.append(2.30)
+        elif not on:
             vsw.append(0.0)
         elif heavy_start <= t < heavy[1] + 1e-6:
             vsw.append(2.08 - 0.04 * (t - heavy_start) / HIGH_LOAD_SPAN + 0.1 * ripple_now)
@@ -730,6 +736,7 @@ def hv_table(current_a=1.008e-3, current_b=1.008e-3, drop_a=0.0, drop_b=0.0, sig
         "rload": piecewise(times, points),
         "isupply": supply,
         "sig_pump_en": soft_square(times, PUMP_START, tail_stop, vddd, ramp),
+        "sig_hv_en": soft_square(times, PUMP_START, release, vddd, ramp),
         "sig_p1": highest(soft_square(times, 9e-6, a_stop, vddd, ramp), soft_square(times, b_stop, tail_stop, vddd, ramp)),
         "sig_p2": soft_square(times, a_stop, b_stop, vddd, ramp),
         "sig_n1": highest(soft_square(times, -1, a_start, vddd, ramp), soft_square(times, b_start, 1, vddd, ramp)),
@@ -756,6 +763,17 @@ def test_hv_known_figures():
     assert figures["vsw_loaded_v"] == pytest.approx(LOWEST_VSW, abs=1e-5)
     assert figures["vhv_loaded_a_v"] == pytest.approx(4.8, abs=1e-5)
     assert figures["vhv_loaded_b_v"] == pytest.approx(4.75, abs=1e-5)
+    assert figures["vsw_unloaded_v"] == pytest.approx(2.30, abs=1e-6)
+    assert figures["vsw_drop_v"] == pytest.approx(2.30 - LOWEST_VSW, abs=1e-5)
+
+
+def test_hv_vsw_drop_needs_the_drain():
+    with pytest.raises(measure.DataError, match="less than 100 ns"):
+        measure.high_compliance(hv_table(drain=60e-9), 1.2)
+    table = hv_table()
+    table["sig_hv_en"] = soft_square(table["time"], PUMP_START, 1.0, 1.2, 5 * HV_STEP)
+    with pytest.raises(measure.DataError, match="hv_en does not fall"):
+        measure.high_compliance(table, 1.2)
 
 
 def test_hv_worse_phase_in_both_orders():
@@ -832,7 +850,7 @@ def test_hv_pump_that_never_stops_fails(hv_nominal):
 
 
 def test_hv_missing_columns_fail(hv_nominal):
-    for name in ("iload", "vsw", "vhv", "ph1", "rload", "isupply", "sig_pump_en", "sig_n1"):
+    for name in ("iload", "vsw", "vhv", "ph1", "rload", "isupply", "sig_pump_en", "sig_hv_en", "sig_n1"):
         table = dict(hv_nominal)
         del table[name]
         with pytest.raises(measure.DataError, match=name):

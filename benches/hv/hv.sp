@@ -61,7 +61,7 @@ Vrl    rl     0  pwl(0 100 {t_a+t_seg-t_ramp/2} 100 {t_a+t_seg+t_ramp/2} 3500
 Vmeter e1     em  0
 Bload  em     e2  i = v(em, e2)/v(rl)
 
-.save i(vmeter) i(vdd) v(vhv) v(vsw) v(ph1) v(rl) v(pep) v(p1p) v(p2p) v(n1p) v(n2p)
+.save i(vmeter) i(vdd) v(vhv) v(vsw) v(ph1) v(rl) v(pep) v(hep) v(p1p) v(p2p) v(n1p) v(n2p)
 
 .control
 set num_threads=1
@@ -79,11 +79,12 @@ let vsw = v(vsw)
 let ph1 = v(ph1)
 let rload = v(rl)
 let sig_pump_en = v(pep)
+let sig_hv_en = v(hep)
 let sig_p1 = v(p1p)
 let sig_p2 = v(p2p)
 let sig_n1 = v(n1p)
 let sig_n2 = v(n2p)
-wrdata hv.txt iload isupply vhv vsw ph1 rload sig_pump_en sig_p1 sig_p2 sig_n1 sig_n2
+wrdata hv.txt iload isupply vhv vsw ph1 rload sig_pump_en sig_hv_en sig_p1 sig_p2 sig_n1 sig_n2
 rusage all
 .endc
 .end

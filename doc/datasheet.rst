@@ -251,7 +251,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean
 clone of commit 3afae50, which ran `signoff run signoff/lewstim.toml`
 (verdict SIGNOFF PASS), except the rows of the startup, hbridge_timing and
 levelup_power benches, which changed with the level shifter's new keeper
-(doc/failures.rst, 1.9) and come from the run of 5e03b8d. The corners are tt
+(doc/failures.rst, 1.9) and come from the run of 56fb410. The corners are tt
 (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), slow_cold (ss, 3.0 V, 0
 C, wcs) and fast (ff, 3.6 V, 0 C, bcs), with vddd at 1.2, 1.08, 1.08 and
 1.32 V. Min and max are taken over every run that the conditions name, and
@@ -602,7 +602,7 @@ lewstim_ctrl is synthesised and placed and routed on sg13g2_stdcell by the
 kit's stock OpenROAD flow (flow/run.sh, 1 MHz, seed 7). It is timed after
 routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 one at a time, with the flow's extracted parasitics and a 5 % derate. The
-results of the ctrl_flow bench in the CI run of 5e03b8d, after the
+results of the ctrl_flow bench in the CI run of 56fb410, after the
 controller gained its high-compliance states, are given in the table below;
 the flow itself took 186 s of wall time on 2 cores.
 
@@ -709,9 +709,11 @@ oscillator, lifts vhv, and a stacked bridge (a switch over a cascode on each
 side, the low-side cascodes in isolated p-wells) keeps every device within
 3.6 V. In normal mode vsw is 0 and a bypass PMOS ties vhv to vdd. The
 oscillator, the pump and the stacked bridge exist as separate blocks under
-spice/hv and are not yet in the channel, whose bridge is Part 1's. Every
-figure of this section is from a deck run by hand on the schematics through
-benches/hv/lewstim_hv.toml.
+spice/hv and are not yet in the channel, whose bridge is Part 1's. The hv
+and hvstress benches of the channel's sign-off hold them in a fixture of
+their own with the sink and the level shifters, and their figures below
+come from the CI run of 56fb410 (schematic). The pump's own figures come
+from its unit deck, run by hand through benches/hv/lewstim_hv.toml.
 
 12.1 Sequence
 -------------
@@ -854,6 +856,11 @@ in the table below.
      - 2.11
      - 2.09
      - 2.22
+   * - vsw's drop from its unloaded level (V, at most 0.25)
+     - 0.121
+     - 0.115
+     - 0.105
+     - 0.128
    * - delivered current's ripple within a pump period, peak to peak (uA)
      - 123
      - 87
@@ -867,10 +874,36 @@ in the table below.
 
 The hvstress deck runs an HV pulse into 100 Ohm and 10 nF, the exit, a
 normal pulse right after it, and an HV pulse cut by a reset, at the corner's
-own vdd. The HV pulse left 40.4 pC at tt and 12.6 pC at fast, and the normal
-pulse after it 63.2 pC and 5.6 pC. The largest device voltage was 3.606 V
-at tt and 3.948 V at fast, both across Nc1's gate and source, whose source
-is kicked below vss at fast (ratios 1.0018 and 1.097).
+own vdd. Its figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 13 13 13 13
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - net charge of the HV pulse (pC)
+     - 40.4
+     - 100.7
+     - 108.7
+     - 12.6
+   * - net charge of the normal pulse after it (pC)
+     - 63.2
+     - 135.5
+     - 137.6
+     - 5.6
+   * - largest device voltage against 3.6 V (ratio)
+     - 1.0018
+     - 0.904
+     - 0.923
+     - 1.097
+
+The largest voltage at tt and fast is across Nc1's gate and source in the
+normal pulse after the HV pulse, whose source is kicked below vss (3.948 V
+at fast). The stress rule is therefore not met at tt and fast.
 
 In park2 after phase A the floating electrode rises above vhv by the charge
 of the phase over the electrode's capacitance. Pc1's gate to drain then
@@ -904,10 +937,10 @@ The following were not run, or were run only in part:
 * DRC density and antenna rules were not run on the sink. The controller's
   GDS was checked once with the kit's full KLayout rule set (density off)
   outside CI, with zero errors; CI does not repeat it.
-* The high-compliance blocks are not in the channel, and their decks run by
-  hand, not in CI: hvstress ran at tt and fast only, hvpulse was not run in
-  high-compliance mode, and the current against load in high-compliance
-  mode was not swept.
+* The high-compliance blocks are not in the channel. hvpulse was not run in
+  high-compliance mode, the current against load in that mode was not
+  swept, and hvstress runs with a placeholder electrode capacitance, not at
+  the bound of charge over capacitance.
 * comparator_decide and the model bench's comparator run take more Newton
   iterations a run than their allotment of 20,000 (about 100,000 and
   40,000).

@@ -204,10 +204,10 @@ fix and the covering test.
      - Every NMOS that can rise above vdd sits in an isolated p-well (the
        kit's isolbox) with its body at its source, and the stress rule
        covers junctions and well isolation.
-     - Pending. benches/stress.py scans all four terminals of every
-       sg13_hv device and both junctions of every isolbox (tests with known
-       worst devices). It runs on pump_unit, on the stacked bridge's timing
-       deck and on hvstress, outside CI.
+     - Own row hv_stress (hvstress bench, four corners): benches/stress.py
+       scans all four terminals of every sg13_hv device and both junctions
+       of every isolbox (tests with known worst devices). Missed at tt
+       (1.0018) and fast (1.097), pending.
    * - 21
      - Part 1's interlock reads each P gate between vss and vdd, which in HV
        mode puts 6.4 V across the sense inverter and says "off" while the
@@ -227,8 +227,9 @@ fix and the covering test.
      - Pending. pump_unit with the MIM pump at 10 MHz gives 4.79 V (slow)
        and 4.73 V (slow_cold) at the bottom of the ripple under 1.03 mA,
        and hand runs of hv give vsw 2.09 to 2.22 V under load and
-       hv_compliance 0.036 to 0.045 % at four corners; the hv bench is not
-       in CI.
+       hv_compliance 0.036 to 0.045 % at four corners (rows hv_compliance
+       and hv_startup, met). Own row vsw_under_load: 0.105 to 0.128 V of
+       drop against 0.25 V, met.
    * - 23
      - A waveform with equal digital charge in both phases but unequal use
        of each DAC bank leaves 0.55 nC at one sigma of unit mismatch.
@@ -252,7 +253,8 @@ fix and the covering test.
      - The controller testbench checks the entry order, the one-cycle
        warm-up, the exit order (drain, then release), requests during
        entry, warm-up, drain and release, and reset in every HV state. The
-       analog side (hvstress) is pending.
+       hvstress bench runs entry, pulse, exit and a reset at four corners
+       (rows hv_stress and hv_net_charge).
    * - 26
      - One phase hand-over in a startup run landed 29 ns after its clock
        edge, 14 pC of net charge that the circuit cannot make.
@@ -315,7 +317,7 @@ fix and the covering test.
        cycles; hvpulse with 1-cycle phases.
      - WARMUP_CYCLES is 1; pump_unit settles in 0.21 to 0.30 us and hv in
        0.17 to 0.25 us at four corners. The controller testbench checks the
-       warm-up length. The own row on hv is pending.
+       warm-up length. Own row pump_warmup (hv bench, four corners), met.
    * - 33
      - A bias tap for the oscillator in the drawn core stopped the startup
        bench.
@@ -337,7 +339,7 @@ fix and the covering test.
      - The pump runs from the warm-up to the edge that turns the bridge off.
      - The controller testbench checks pump_en high in every bridge state
        of an HV pulse and its fall on the exact edge that turns the bridge
-       off. hvstress is pending.
+       off. Rows hv_stress and hv_net_charge on hvstress.
    * - 36
      - A normal pulse just after an HV exit ran with vsw near 2 V, charge
        errors of nanocoulombs.
@@ -347,8 +349,9 @@ fix and the covering test.
      - The pump releases vsw from a bleeder tap and hv_en through a NOR:
        vhv within 0.2 V of vdd 29 to 45 ns after byp rises, vsw below 0.2 V
        0.22 to 0.37 us after hv_en falls (pump_unit, four corners). The
-       controller's drain and release last one cycle each. hvstress with
-       the normal pulse after an HV pulse is pending.
+       controller's drain and release last one cycle each. hvstress runs a
+       normal pulse right after an HV pulse: own row hv_net_charge, 5.6 to
+       137.6 pC over four corners, met.
    * - 37
      - In park2 after a long phase A into a small electrode capacitance, the
        floating electrode rises above vhv and overstresses Pc1.
@@ -383,5 +386,5 @@ fix and the covering test.
      - hv prints the delivered current's ripple and the peak current from
        vdd.
      - hv prints iload_ripple_pp_ua and supply_peak_ma (tests): 87 to
-       161 uA and 34 to 53 mA over the four corners in hand runs; the
-       datasheet gives both. Not in CI.
+       161 uA and 34 to 53 mA over the four corners; the datasheet gives
+       both.

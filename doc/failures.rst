@@ -578,3 +578,24 @@ kept, both decks ran at every corner tried: hv at 3,420 to 4,592 points a
 microsecond and 61,780 to 79,842 transient iterations, hvstress at 76,626
 (tt) and 87,445 (fast), against allotments of 30,000 and 25,000. The HV
 decks keep the default trtol.
+
+6.10 Low side kicked below vss at park1 entry
+---------------------------------------------
+
+hvstress misses the stress rule at tt (1.0018) and fast (1.097): Nc1 gate
+to source reaches 3.606 V and 3.948 V as the reset-cut HV pulse enters
+park1 from off (6.5 us). The raw file at fast shows the sink node, ln1, ln2,
+e1 and e2 all pulled to -0.35 V together at that edge, while Nc1's gate
+sits at vdd. The controller drops dis, N2 and the sink's disable on the same
+edge; D turns off at once, but N2's turn-off is held back for the low
+side's make-before-break, so when Ns2's gate falls its gate capacitance
+pulls the whole low-side network down with nothing left to hold it. The
+same edge is finding 29's kick of the Part 1 bridge (sink, e1 and e2 to
+-0.5 V at the first park1). Holding D on until N2 is off, which the Ps
+request's wait on D's gate would follow, is the fix to try; it was not
+made in this landing. The same kick comes at every park1 entry of the run
+(2.6, 4.7 and 6.5 us). With those three edges left out, the scan of the
+same raw file still finds 1.066 at fast (the Ps1 and Ps2 sense inverters,
+drain to gate, as the pump starts at 6.1 us), 1.064 (Ns1 drain to body),
+1.050 (the request NAND's cut devices) and 1.041 (the pump_en and hv_en
+shifters' latch PMOS), so hv_stress needs more than this one fix at fast.

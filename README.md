@@ -17,11 +17,13 @@ The controller runs the high-compliance sequence: the bypass opens a cycle
 ahead of the pump, one cycle of warm-up, the pump running through every
 bridge state of the pulse, then one cycle for vhv to drain and one for vsw
 to be released. The oscillator, the MIM charge pump at 10 MHz and the
-stacked bridge are under spice/hv with their own decks, run by hand, and
-are not in the channel yet: with the stacked bridge in the channel the
-startup bench stopped in one of twelve runs and the static benches'
-operating points failed (doc/failures.rst, 6.4 and 6.5). The memory is not
-started. signoff/pending lists every row and part of Part 2 that is not
+stacked bridge are under spice/hv. The hv and hvstress benches run them in
+CI in a fixture of their own with the sink, where full scale into 3.5 kOhm
+holds within 0.045 % of its value into 100 Ohm at every corner, but the
+stress rule is missed at tt and fast. They are not in lewstim_afe yet: with
+the stacked bridge in the channel the startup bench stopped in one of
+twelve runs and the static benches' operating points failed
+(doc/failures.rst, 6.4 and 6.5). The memory is not started. signoff/pending lists every row and part of Part 2 that is not
 built or not met, with the reason and the best figure.
 
 ## 1. Block diagram
@@ -59,20 +61,22 @@ script under layout/.
 | lewstim_ctrl (rtl/) | calibration SAR, pulse sequencer and the high-compliance entry and exit, SystemVerilog | stock OpenROAD flow (flow/) |
 
 The high-compliance blocks are listed in the table below. None of them is
-in spice/lewstim_afe.spice, and their figures come from their own decks
-under benches/hv, run by hand through benches/hv/lewstim_hv.toml
-(schematic).
+in spice/lewstim_afe.spice. The hv and hvstress benches of
+signoff/lewstim.toml hold them in their own fixture (benches/hv), and their
+unit decks run by hand through benches/hv/lewstim_hv.toml (schematic). The
+stacked bridge is named lewstim_hbridge_hv there, beside the channel's
+lewstim_hbridge, which it will replace.
 
 | Cell (spice/hv) | Contents | State |
 |---|---|---|
 | lewstim_osc | three-stage current-starved ring biased from its own rhigh resistor into a diode, complementary phases | 8.4 to 11.0 MHz over the four corners |
 | lewstim_pump | vsw follower in an isolated p-well, cross-coupled doubler with 206 pF MIM flying capacitors, MIM output and vsw capacitors (574,000 um2 of MIM in all), plate drivers from vsw, bypass PMOS with its gate in [vsw, vhv], vsw release from a bleeder tap | headroom met at four corners; 2,101 to 2,862 time points a microsecond of pumping in its own deck at trtol 20; stress 1.016 at fast; operating point only through gmin stepping |
-| lewstim_hbridge (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; stress 1.06 at fast; the channel's static operating points fail with it |
+| lewstim_hbridge_hv (stacked) | Ps over Pc, Nc in isolated p-wells over Ns, high-side shifters to [vsw, vhv], Ps gates sensed in their own domain | timing met at four corners in both modes; stress 1.06 at fast; the channel's static operating points fail with it |
 
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 5e03b8d, which ran `signoff run` on the three configurations. The
+commit 56fb410, which ran `signoff run` on the three configurations. The
 corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss,
 3.0 V, 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30
 fixed-seed samples at tt.
@@ -117,6 +121,13 @@ value over its runs.
 | ctrl_route, routing violations | ctrl_flow | once | 0 | 0 | met |
 | ctrl_setup_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 9.632 ns (slow) | met |
 | ctrl_hold_slack, slow and fast, 5 % derate | ctrl_flow | once | 0 ns | 0.101 ns (fast) | met |
+| hv_compliance, 3.5 kOhm against 100 Ohm in high-compliance mode at 3.0 V | hv | 4 corners | 1 % | 0.045 % (slow); range 0.036 to 0.045 % | met |
+| hv_startup, pump_en to vhv within 2 % under full-scale load, 3.0 V | hv | 4 corners | 8 us | 0.25 us (slow_cold) | met |
+| pump_warmup, the same against half the one-cycle warm-up (own row) | hv | 4 corners | 0.5 us | 0.25 us (slow_cold) | met |
+| vsw_under_load, vsw's drop under full-scale load (own row) | hv | 4 corners | 0.25 V | 0.128 V (fast) | met |
+| hv_net_charge, HV pulse and the normal pulse after it (own row) | hvstress | 4 corners | 250 pC | 137.6 pC (slow_cold, normal pulse) | met |
+| hv_stress, device voltages over the stress rule (own row) | hvstress | 4 corners | 1 | 1.097 (fast, Nc1 gate to source); 1.0018 at tt | missed at tt and fast, pending |
+| hv_function_typical | hvpulse | tt | within 2 % | not run | pending |
 
 The level shifter's new keeper and capacitor (doc/failures.rst, 1.9) moved
 bridge_overlap from 7.61 to 8.27 ns at slow and levelup_powerup from 0.126
@@ -133,14 +144,15 @@ in the same run. Its rows are given in the table below.
 | sink_stability, the two extracted cells with resistor loads | 84.3 to 85.6 deg over the four corners, limit 50 deg |
 | planted fault layout_switch_gate | caught by LVS |
 
-The channel's verdict was SIGNOFF OPEN: every row of Part 1 was met and the
-three planted faults of the channel (unreset_busy, discharge_gate_parity and
-trim_unit_length) were caught, and the only failing items were the three
-locked rows of the high-compliance mode, which stand in signoff/pending
-because that mode is not in the channel yet. The amplitude memory's
-configuration, signoff/lewstim_mem.toml, gave SIGNOFF OPEN with both of its
-rows pending. The stretch row cal_mismatch_stretch is printed as missed by
-one of 30 samples (+1.08 %) and gates nothing.
+The channel's verdict was SIGNOFF OPEN: every row of Part 1 was met, the
+locked rows hv_compliance and hv_startup were met at every corner, the three
+planted faults of the channel (unreset_busy, discharge_gate_parity and
+trim_unit_length) were caught, and the only failing items were
+hv_function_typical, whose bench needs the high-compliance blocks in
+lewstim_afe, and the own row hv_stress, both in signoff/pending. The
+amplitude memory's configuration, signoff/lewstim_mem.toml, gave SIGNOFF
+OPEN with both of its rows pending. The stretch row cal_mismatch_stretch is
+printed as missed by one of 30 samples (+1.08 %) and gates nothing.
 
 Every bench prints its Newton iterations a run: newton_iterations from the
 last count that ngspice's rusage printed, or traniter for the startup
@@ -153,33 +165,34 @@ given in the table below against the allotments.
 | trim, dnl, calsearch, compliance, stability, offstate | 562 to 6,451 | 20,000 |
 | hbridge_timing | 12,132 to 14,081 | 20,000 |
 | levelup_power | 6,966 to 7,237 | 20,000 |
+| hv | 61,780 to 79,842 (traniter) | 30,000, over (pending) |
+| hvstress | 71,756 to 87,445 (traniter) | 25,000, over (pending) |
 | comparator_decide | 97,530 to 101,734 | 20,000, over (pending) |
 | model, its largest ngspice run | 38,703 to 40,521 | 20,000, over (pending) |
 
-The whole CI run took 959 s of wall time on 8 cores and 5159 s of CPU
-(about 86 CPU-minutes), both printed by .ci/run, with two hand-run
-simulations beside it; the run of a3a81ed took 1880 s and 158 CPU-minutes. On a 2-core machine the wall time is
-about half the CPU time plus 4 minutes. The startup bench's 12 runs took
-9678 to 10261 accepted time points and 273 to 375 s of CPU a run (466 to
-604 s in the run of a3a81ed, with more of CI beside them), and its time-out
-is 30 minutes. The rule of 300 s a run has given way to the allotments of
-Newton iterations above. The startup measurement prints both phase lengths;
-every run gave 50000 ns for each.
+The whole CI run took 1515 s of wall time on 8 cores and 9837 s of CPU (164
+CPU-minutes), both printed by .ci/run, against 1880 s and 158 CPU-minutes
+for the run of a3a81ed; the hv and hvstress benches took 406 to 640 s of
+CPU a run, and their time-outs are 30 minutes. On a 2-core machine the wall
+time is about half the CPU time plus 4 minutes, about 86 minutes. The
+startup bench's 12 runs took 9678 to 10261 accepted time points and 272 to
+357 s of CPU a run (466 to 604 s in the run of a3a81ed, with more of CI
+beside them), and its time-out is 30 minutes. The rule of 300 s a run has
+given way to the allotments of Newton iterations above. The startup
+measurement prints both phase lengths; every run gave 50000 ns for each.
 
 The static calibration search and the startup bench were compared once
 outside CI at tt. calsearch without mismatch ends on trim code 15 with
 +0.296 % of error, and a run of the startup deck that saved the trim lines
 ended on the same code.
 
-The high-compliance decks were run by hand through
-benches/hv/lewstim_hv.toml (schematic); hv and hvstress at Gear, reltol 1e-4
-and a 2 ns maximum step. Their figures are given in the table below.
+The high-compliance unit decks were run by hand through
+benches/hv/lewstim_hv.toml (schematic). Their figures are given in the
+table below, and those of hv and hvstress in doc/datasheet.rst, section 12.
 
 | Deck | Corner | Figures |
 |---|---|---|
 | pump_unit | tt, slow, slow_cold, fast | 9.6, 9.7, 8.4 and 11.0 MHz; vhv at the bottom of its ripple under 1.03 mA 5.38, 4.79, 4.73 and 5.98 V (4.45 V needed at slow and slow_cold); settling 0.25, 0.26, 0.30 and 0.21 us; 2,410, 2,296, 2,101 and 2,862 time points a microsecond of pumping; stress ratio 0.93, 0.85, 0.87 and 1.016 |
-| hv, 3.0 V | tt, slow, slow_cold, fast | hv_compliance 0.039, 0.045, 0.036 and 0.036 %; pump_settle 0.20, 0.22, 0.25 and 0.17 us; vsw under load 2.16, 2.11, 2.09 and 2.22 V; delivered ripple 123, 87, 101 and 161 uA peak to peak; vdd peak 44, 34, 38 and 53 mA; 3,840, 3,687, 3,420 and 4,592 time points a microsecond of pumping; 68,835, 65,842, 61,780 and 79,842 transient iterations |
-| hvstress | tt, fast | net charge 40.4 and 12.6 pC (HV pulse), 63.2 and 5.6 pC (normal pulse after it) with a 10 nF placeholder electrode; stress ratio 1.0018 and 1.097 (xbridge.xnc1 gate to source, 3.95 V at fast); 76,626 and 87,445 transient iterations |
 | hbridge_stacked | fast | stress ratio 1.062 in normal mode and 1.063 in HV mode (Ns2 drain to body) |
 
 Two points stay open in the channel. The offstate bench's operating points
@@ -204,10 +217,10 @@ controller through the kit's stock OpenROAD flow in build/flow and prints its
 routing violations and slacks, and `make ctrl-picture` draws
 doc/layout_ctrl.png from its GDS.
 
-The high-compliance decks run by hand, one corner at a time, for example
-`signoff sim benches/hv/lewstim_hv.toml hv --corner tt --at vdd=3.0`: the
-unit decks osc_unit and pump_unit, hbridge_stacked, and the channel decks
-hv, hvstress and hvpulse.
+The high-compliance unit decks run by hand, one corner at a time, for
+example `signoff sim benches/hv/lewstim_hv.toml pump_unit --corner tt`:
+osc_unit, pump_unit, hbridge_stacked and hvpulse, which needs the blocks in
+lewstim_afe and does not run yet.
 
 Three targets run outside CI and record their results in the documents.
 `make crossings` runs each block's shortest bench at three crossing corners
@@ -250,7 +263,7 @@ it ran (bash's `times`).
 ## 4. Documents
 
 doc/datasheet.rst is the channel's datasheet, with its figures in doc/. Its
-section 12 describes the high-compliance mode from the hand-run decks.
+section 12 describes the high-compliance mode.
 model/README.md describes the channel model. doc/design_review.rst holds the
 review of the plan, of the landings and of the plan of Part 2, with the test
 that covers each finding or the word pending. doc/failures.rst records each

@@ -604,7 +604,7 @@ routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 one at a time, with the flow's extracted parasitics and a 5 % derate. The
 results of the ctrl_flow bench in the CI run of 56fb410, after the
 controller gained its high-compliance states, are given in the table below;
-the flow itself took 186 s of wall time on 2 cores.
+the flow itself took 142 s of wall time on 2 cores.
 
 .. list-table::
    :header-rows: 1

@@ -590,13 +590,18 @@ def high_compliance(table, vddd):
     return figures
 
 
-def log_value(path, label):
-    """Last number that ngspice printed as 'label = value' in a log."""
+def log_text(path):
+    """The whole text of a run's log."""
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise DataError(f"cannot read {path}: {error}") from None
+
+
+def log_value(path, label):
+    """Last number that ngspice printed as 'label = value' in a log."""
+    text = log_text(path)
     found = re.findall(rf"^{re.escape(label)} = (\S+)", text, re.M)
     if not found:
         raise DataError(f"{path}: no line '{label}'")
@@ -615,11 +620,7 @@ def newton_iterations(path):
     """Newton iterations of a whole run, as 'rusage' last printed them. ngspice's
     'Total iterations' counts the operating points, sweeps and transients together,
     so it stands for the run, and a log with only 'Transient iterations' gives those."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DataError(f"cannot read {path}: {error}") from None
+    text = log_text(path)
     counts = []
     for label in ("Total iterations", "Transient iterations"):
         found = re.findall(rf"^{label} = (\S+)$", text, re.M)

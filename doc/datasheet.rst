@@ -88,7 +88,9 @@ inside the channel.
    * - iref
      - current input
      - 63 uA into the pin
-     - precision calibration reference, drawn only while cal_active is high
+     - precision calibration reference, needed from the release of rst_n
+       until cal_done; afterwards the channel holds the pin at vss, so a
+       reference left on adds its own current to the supply current
    * - e1, e2
      - analog output
      - 0 to vdd
@@ -154,9 +156,10 @@ iref less the replica current for one cycle and strobes the latch. The trial
 bit is kept only if the replica current is below iref, and a rejected bit is
 cleared on the clock edge that sets the next trial bit, so the trim DAC only
 visits codes on the search path. At cal_done the half-step unit is switched
-on for good, which centres the result within half a step, and the replica,
-comparator and reference request are switched off. Calibration takes 35
-cycles from reset release to cal_done.
+on for good, which centres the result within half a step, and the replica
+and comparator are switched off, the comparator's pull-down holding iref at
+vss. cal_done is the pin that tells the system to switch the reference off.
+Calibration takes 35 cycles from reset release to cal_done.
 
 4.3 Pulse sequence
 ------------------
@@ -234,6 +237,14 @@ drivers keeps it off while either P switch is on.
      - P2, N1
      - enabled
      - current from e2 to e1
+
+In normal mode the bridge is not within the stress rule (at most 3.6 V
+across a gate oxide, a channel or a junction) at tt and fast: for a few ns
+at each change from off to park1, at the start of calibration and of every
+pulse, P2's drain to source reaches 3.76 V at tt (3.3 V) and 4.12 V at fast
+(3.6 V, ibias_scale 1.1), while every corner at 3.0 V stays within 3.42 V
+(benches/stress.py over runs of the startup deck at the four corners,
+outside CI, the bridge from its schematic).
 
 4.5 Reset
 ---------
@@ -348,7 +359,8 @@ The specification's rows are given in the table below.
      - 60 cycles
      - startup, X with the controller in d_cosim
    * - Quiescent current, idle after calibration (vdd, vddd, ibias, iref)
-     - tt (row); 4 corners, 3 bias points printed
+     - tt (row); 4 corners, 3 bias points printed; the reference switched
+       off at cal_done
      - 60.86 uA
      - 62.12 uA
      - 63.15 uA
@@ -533,10 +545,10 @@ The start-up waveform at tt is shown below: supply ramp, reset release,
 calibration (trim 16, 8, 12, 14, 15 in 35 cycles), one 50 us per phase
 full-scale pulse into 1 kOhm and 1 uF, and idle. The full-scale error is
 +0.30 % in both phases, the net charge 1.16 pC and the idle current
-62.1 uA. The narrow spikes at 14.5 us and 52.5 us, about 1 ns wide and
-about 1.5 pC each, come where the bridge leaves off for park1 at the start
-of calibration and of the pulse: e1 rises to vdd and the load charges the
-floating e2 node.
+62.1 uA, with the reference switched off at cal_done. The narrow spikes at
+14.5 us and 52.5 us, about 1 ns wide and about 1.5 pC each, come where the
+bridge leaves off for park1 at the start of calibration and of the pulse:
+e1 rises to vdd and the load charges the floating e2 node.
 
 .. figure:: startup.png
    :width: 90 %

@@ -9,10 +9,10 @@ The plan of the channel was reviewed before any circuit existed, by working
 concrete cases through it by hand. A second reading of the plan against the
 specification added three cases later, and a review of the first landing
 added cases 14 to 19. The review of the plan of Part 2 added cases 20 to
-25, the review of the later landings cases 26 to 29, and the review of the
-fourth landing cases 30 to 41. Each finding below
-was fixed in the plan or in the design, and names the test or run that
-covers it. A test that is not built yet is marked pending, and the same item
+25, the review of the later landings cases 26 to 29, the review of the
+fourth landing cases 30 to 41, and a reading of the user documents case 42.
+Each finding below was fixed in the plan, the design or the documents, and
+names the test or run that covers it. A test that is not built yet is marked pending, and the same item
 stands in signoff/pending.
 
 2. Findings
@@ -388,3 +388,10 @@ fix and the covering test.
      - hv prints iload_ripple_pp_ua and supply_peak_ma (tests): 87 to
        161 uA and 34 to 53 mA over the four corners; the datasheet gives
        both.
+   * - 42
+     - The datasheet drew iref only during calibration, but the pin is held
+       at vss afterwards; no user document named the bridge's stress.
+     - low
+     - The datasheet's pins and sections 4.2 and 4.4, and the README, say
+       both.
+     - Documents only; the bridge is pending (case 28).

@@ -99,7 +99,7 @@ value over its runs.
 | fs_untrimmed, error at trim code 16 | trim | 4 corners x 3 bias points | within 20 % | +11.30 % (fast, 1.1); range -9.15 to +11.30 % | met |
 | net_charge | startup | 12 runs | 250 pC | 1.15 pC (tt, 1.1) | met |
 | cal_cycles | startup | 12 runs | 60 | 35 | met (controller in d_cosim) |
-| idle_current | startup | tt | 200 uA | 62.1 uA | met |
+| idle_current | startup | tt, the reference switched off at cal_done | 200 uA | 62.1 uA | met |
 | powerup_charge | startup | 12 runs | 250 pC | 3.78 pC (slow, 0.9) | met |
 | dnl | dnl | 30 samples | 0.5 LSB | 0.095 LSB | met (stretch 0.25 LSB met too) |
 | unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.43 % | met |
@@ -195,10 +195,15 @@ table below, and those of hv and hvstress in doc/datasheet.rst, section 12.
 | pump_unit | tt, slow, slow_cold, fast | 9.6, 9.7, 8.4 and 11.0 MHz; vhv at the bottom of its ripple under 1.03 mA 5.38, 4.79, 4.73 and 5.98 V (4.45 V needed at slow and slow_cold); settling 0.25, 0.26, 0.30 and 0.21 us; 2,410, 2,296, 2,101 and 2,862 time points a microsecond of pumping; stress ratio 0.93, 0.85, 0.87 and 1.016 |
 | hbridge_stacked | fast | stress ratio 1.062 in normal mode and 1.063 in HV mode (Ns2 drain to body) |
 
-Two points stay open in the channel. The offstate bench's operating points
+Three points stay open in the channel. The offstate bench's operating points
 converge only through ngspice's transient fallback, which signoff notes in
 the run. The hand calculation of the core's vss return uses typical sheet
-resistances only.
+resistances only. In normal mode the channel's bridge is not within the
+stress rule at tt and fast: for a few ns at each change from off to park1,
+P2's drain to source reaches 3.76 V at tt (3.3 V) and 4.12 V at fast (3.6 V,
+ibias_scale 1.1), while every corner at 3.0 V stays within 3.42 V
+(benches/stress.py over runs of the startup deck, outside CI, the bridge
+from its schematic; the datasheet, section 4.4).
 
 ## 3. Use
 

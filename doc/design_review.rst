@@ -12,8 +12,8 @@ added cases 14 to 19. The review of the plan of Part 2 added cases 20 to
 25, the review of the later landings cases 26 to 29, the review of the
 fourth landing cases 30 to 41, and a reading of the user documents case 42.
 Each finding below was fixed in the plan, the design or the documents, and
-names the test or run that covers it. A test that is not built yet is marked pending, and the same item
-stands in signoff/pending.
+names the test or run that covers it. A test that is not built yet is
+marked pending, and the same item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -392,6 +392,5 @@ fix and the covering test.
      - The datasheet drew iref only during calibration, but the pin is held
        at vss afterwards; no user document named the bridge's stress.
      - low
-     - The datasheet's pins and sections 4.2 and 4.4, and the README, say
-       both.
+     - The datasheet's sections 3, 4.2 and 4.4, and the README, say both.
      - Documents only; the bridge is pending (case 28).

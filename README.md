@@ -181,6 +181,15 @@ beside them), and its time-out is 30 minutes. The rule of 300 s a run has
 given way to the allotments of Newton iterations above. The startup
 measurement prints both phase lengths; every run gave 50000 ns for each.
 
+A later clean-clone run of `.ci/run` on commit 0df6e10, whose circuits,
+benches and limits are those of 56fb410 (its changes since are documents,
+a comment and one log reader shared in benches/measure.py), gave the same
+three verdicts and, in its report, the same worst figure for every row of
+the channel's table above. It took 1853 s of wall time on 8 cores and
+12009 s of CPU (200 CPU-minutes), both printed by .ci/run. ngspice's
+elapsed time a run was at most 438 s in startup, 654 s in hv and 735 s in
+hvstress, each within half of its bench's 30-minute time-out.
+
 The static calibration search and the startup bench were compared once
 outside CI at tt. calsearch without mismatch ends on trim code 15 with
 +0.296 % of error, and a run of the startup deck that saved the trim lines

@@ -566,13 +566,17 @@ tt, ibias_scale 1.0), with 9576 to 10141 time points.
 The output sink is drawn: lewstim_core and lewstim_ota, each by one
 klayout.db script under layout/ that places the kit's PCells. Both pass the
 kit's KLayout DRC with zero errors (density and antenna rules not run) and
-match their schematics in LVS (signoff/lewstim_sink.toml). The DAC, replica
-and reference-diode units sit in one common-centroid array inside a ring of
-dummies, and the trim units in their own array with end dummies. The unit
-sources return to vss over three TopMetal1 straps, 0.044 Ohm of shared
-resistance by hand calculation at typical sheet resistance (limit 0.25 Ohm),
-with the reference diode's source taken from the array. The drawn areas are
-given in the table below.
+match their schematics in LVS (signoff/lewstim_sink.toml). Each NMOS row of
+lewstim_core has a substrate tie below it, and the bias row, which has the
+PMOS row's NWell above it, has a second tie above its gate channel. Every
+part of the N+ active is then within 18 um of a tie, under the 20 um of the
+kit's rule LU.b; the farthest is the right end of the output cascode. The
+DAC, replica and reference-diode units sit in one common-centroid array
+inside a ring of dummies, and the trim units in their own array with end
+dummies. The unit sources return to vss over three TopMetal1 straps, 0.044
+Ohm of shared resistance by hand calculation at typical sheet resistance
+(limit 0.25 Ohm), with the reference diode's source taken from the array.
+The drawn areas are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +586,7 @@ given in the table below.
      - Area
      - Source
    * - lewstim_core
-     - 88021 um2
+     - 88570 um2
      - layout/lewstim_core.py
    * - lewstim_ota
      - 6549 um2
@@ -946,6 +950,10 @@ The following were not run, or were run only in part:
   transient fallback.
 * The vss return's resistance is a hand calculation at typical sheet
   resistance, since extraction is capacitance only.
+* The kit's DRC deck that CI runs judges LU.b by whole N+ active polygons,
+  so a polygon with one part near a tie passes. The distance of each part
+  to a substrate tie (section 9) was measured once outside CI on the GDS of
+  make layout, by growing the ties in 0.5 um steps; CI does not repeat it.
 * DRC density and antenna rules were not run on the sink. The controller's
   GDS was checked once with the kit's full KLayout rule set (density off)
   outside CI, with zero errors; CI does not repeat it.

@@ -599,3 +599,18 @@ same raw file still finds 1.066 at fast (the Ps1 and Ps2 sense inverters,
 drain to gate, as the pump starts at 6.1 us), 1.064 (Ns1 drain to body),
 1.050 (the request NAND's cut devices) and 1.041 (the pump_en and hv_en
 shifters' latch PMOS), so hv_stress needs more than this one fix at fast.
+
+7. Layout
+=========
+
+7.1 Bias row beyond the reach of its substrate tie
+--------------------------------------------------
+
+lewstim_core's bias row had one substrate tie, below its Metal2 channel, and
+the top of XMrc's 10 um active was 20.63 um above it, over the 20 um of the
+kit's rule LU.b. The kit's DRC deck passed it, because it judges each N+
+active polygon as a whole. A vss row with no vss row above it, whose tallest
+device reaches more than 20 um above its own tap, now gets a second tie
+over its gate channel. The bias row's N+ active is then within 15 um of a
+tie, and the whole cell's within 18 um (ties grown in 0.5 um steps outside
+CI, GDS of make layout).

@@ -39,6 +39,7 @@ TRACK_SPACE = 0.35
 BUS         = 0.60    # default Metal3 bus width
 BUS_SPACE   = 0.70
 SWITCH_DROP = 1.00    # unit active bottom to switch active top
+LU_REACH    = 20.0    # LU.b: every part of N+ active within 20 um of a substrate tie
 
 # ---------------------------------------------------------------- vss return
 # At full scale the DAC array sinks 1.10 mA (65 units at 16 uA and four
@@ -203,6 +204,7 @@ class Wiring:
         self.widths = widths
         self.segments = []    # (net, y, width, x1, x2)
         self.rails = []       # (net, y1, y2, x1, x2)
+        self.last_tap = None  # tap net of the row drawn last
 
     def width(self, net):
         return self.widths.get(net, TRACK)
@@ -217,13 +219,9 @@ class Wiring:
             y -= width + TRACK_SPACE
         return centres, y
 
-    def draw_row(self, row, y_top, buses):
-        c = self.canvas
-        via_x = {}
-
-        def land(net, channel, x):
-            via_x.setdefault((channel, net), []).append(x)
-
+    def frame(self, row, y_top):
+        """Gate tracks, device origin, tallest finger, switch zone bottom,
+        channel tracks and tap of a row whose top edge is y_top."""
         gate_tracks, y = self.channel(row.gate_nets(), y_top - 0.4)
         top_finger = max(d.finger for d in row.devices)
         y0 = snap(y - 0.3 - top_finger - 0.58)
@@ -238,6 +236,29 @@ class Wiring:
 
         tap_height = 1.0 if row.tap == "vdd" else 0.6
         tap_y = snap(y - 0.25 - tap_height)
+        return gate_tracks, y0, top_finger, zone_bottom, channel_tracks, tap_y, tap_height
+
+    def draw_row(self, row, y_top, buses):
+        c = self.canvas
+        via_x = {}
+
+        def land(net, channel, x):
+            via_x.setdefault((channel, net), []).append(x)
+
+        frame = self.frame(row, y_top)
+        gate_tracks, y0, top_finger, zone_bottom, channel_tracks, tap_y, tap_height = frame
+
+        # The tap of a vss row above also ties this row's top. A vss row with
+        # none above whose tallest device reaches more than LU_REACH above its
+        # own tap gets a second substrate tie over its gate channel, with its
+        # own vss rail 0.35 um below the row's top edge.
+        reach = y0 + top_finger - (tap_y + tap_height)
+        if row.tap == "vss" and self.last_tap != "vss" and reach > LU_REACH:
+            rail = self.width(row.tap)
+            tie_mid = snap(y_top - 0.35 - rail / 2)
+            self.draw_tap(row, snap(tie_mid - tap_height / 2), tap_height, tie_mid, None, buses)
+            frame = self.frame(row, snap(tie_mid - rail / 2 - TRACK_SPACE + 0.4))
+            gate_tracks, y0, top_finger, zone_bottom, channel_tracks, tap_y, tap_height = frame
         tap_mid = snap(tap_y + tap_height / 2)
 
         for d in row.devices:
@@ -301,6 +322,7 @@ class Wiring:
             c.box(METAL2, x1 - 0.3, centre - width / 2, x2 + 0.3, centre + width / 2)
             self.segments.append((net, centre, width, x1 - 0.3, x2 + 0.3))
 
+        self.last_tap = row.tap
         return snap(tap_y - 0.6 if row.tap == "vss" else tap_y - 0.8)
 
     def draw_switch(self, d, y0, channel_tracks, land):

@@ -53,7 +53,7 @@ script under layout/.
 
 | Cell | Contents | Layout |
 |---|---|---|
-| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps | layout/lewstim_core.py, 88021 um2 |
+| lewstim_core | input mirror, trim DAC (50 + 31 units and a half unit), PMOS return, cascoded reference diode, 63 DAC units with switches, replica, output cascode, vxref and bias taps | layout/lewstim_core.py, 88570 um2 |
 | lewstim_ota | PMOS-input folded-cascode OTA, cap_cmim compensation, output clamp when disabled | layout/lewstim_ota.py, 6549 um2 |
 | lewstim_hbridge | P1, P2, N1, N2, discharge device D, gate drivers with make-before-break timing and a D/P interlock | schematic only |
 | lewstim_comparator | reset switch to vcm, vcm divider, preamplifier, StrongARM latch, SR output latch | schematic only |

@@ -259,15 +259,13 @@ electrode shorted.
 =============================
 
 Every figure in this section comes from one run of `.ci/run` on a clean
-clone of commit 3afae50, which ran `signoff run signoff/lewstim.toml`
-(verdict SIGNOFF PASS), except the rows of the startup, hbridge_timing and
-levelup_power benches, which changed with the level shifter's new keeper
-(doc/failures.rst, 1.9) and come from the run of 56fb410. The corners are tt
-(3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), slow_cold (ss, 3.0 V, 0
-C, wcs) and fast (ff, 3.6 V, 0 C, bcs), with vddd at 1.2, 1.08, 1.08 and
-1.32 V. Min and max are taken over every run that the conditions name, and
-typ is the tt run at ibias_scale 1.0 (for mismatch rows, the mean of the 30
-samples). Unless a row says otherwise, the netlist is X: lewstim_core and
+clone of commit 2938124, which ran `signoff run signoff/lewstim.toml`
+(verdict SIGNOFF OPEN, with every row of this section met). The corners are
+tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), slow_cold (ss, 3.0
+V, 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs), with vddd at 1.2, 1.08, 1.08
+and 1.32 V. Min and max are taken over every run that the conditions name,
+and typ is the tt run at ibias_scale 1.0 (for mismatch rows, the mean of the
+30 samples). Unless a row says otherwise, the netlist is X: lewstim_core and
 lewstim_ota from their extracted layouts (Magic's capacitance-only netlist
 with parallel fingers merged), and the bridge, comparator and level shifters
 from their schematics with estimated wire loads. signoff labels such rows
@@ -318,22 +316,22 @@ The specification's rows are given in the table below.
      - trim, X
    * - Largest trim step deviation from the mean step
      - tt, 30 mismatch samples
-     - 0.026 step
-     - 0.079 step
-     - 0.187 step
+     - 0.022 step
+     - 0.089 step
+     - 0.169 step
      - 0.5 step
      - trim, X
    * - DNL
      - tt, 30 mismatch samples
-     - 0.013 LSB
-     - 0.039 LSB
-     - 0.095 LSB
+     - 0.011 LSB
+     - 0.042 LSB
+     - 0.090 LSB
      - 0.5 LSB (stretch 0.25 LSB)
      - dnl, X
    * - DAC unit current, sigma over mean
      - tt, 30 mismatch samples
      -
-     - 0.43 %
+     - 0.45 %
      -
      - 1 %
      - dnl, X
@@ -377,7 +375,7 @@ The specification's rows are given in the table below.
        2 kOhm
      - 4 corners
      - 84.38 deg
-     - 85.01 deg
+     - 85.02 deg
      - 85.60 deg
      - at least 50 deg
      - stability, X
@@ -408,16 +406,16 @@ table below.
      - 4 corners
      - 95.46 %
      - 96.63 %
-     - 97.22 %
+     - 97.21 %
      - at least 90 %
      - offstate, X
    * - Calibrated full scale under mismatch, static SAR search on
        transistors
      - tt, 30 mismatch samples
-     - -0.83 %
-     - +0.12 %
-     - +1.08 %
-     - +-2 % (stretch +-1 %, missed by one sample)
+     - -0.76 %
+     - -0.04 %
+     - +0.79 %
+     - +-2 % (stretch +-1 %)
      - calsearch, X
    * - High-side overlap of P1 and P2 at 5 kOhm, worse direction
      - 4 corners
@@ -473,11 +471,11 @@ points, with the code that calibration picks near 1.008 mA (23, 15 and 9).
 
 After calibration the full scale is within -0.24 % to +0.43 % of 1.008 mA
 without mismatch (startup bench, 12 runs). Under mismatch the static search
-on transistors gives -0.83 % to +1.08 % over 30 samples at tt (calsearch
+on transistors gives -0.76 % to +0.79 % over 30 samples at tt (calsearch
 bench). The model's Monte Carlo run calibrates 1000 draws with the
 controller RTL (`make model-mc`, seed 20241, model at the tt parameters),
-drawing the trim units (1.41 % sigma), DAC units (0.43 %), replica ratio
-(0.27 %) and bias chain gain (0.71 %) from the 30-sample transistor rows and
+drawing the trim units (1.60 % sigma), DAC units (0.45 %), replica ratio
+(0.19 %) and bias chain gain (0.66 %) from the 30-sample transistor rows and
 the comparator offset (4 nA sigma) from a hand estimate. Its results are
 given in the table below, beside the 30 transistor samples.
 
@@ -489,23 +487,23 @@ given in the table below, beside the 30 transistor samples.
      - Model, 1000 draws
      - Transistors, 30 samples
    * - mean
-     - +0.002 %
-     - +0.121 %
+     - +0.008 %
+     - -0.038 %
    * - sigma
-     - 0.504 %
-     - 0.510 %
+     - 0.475 %
+     - 0.426 %
    * - worst
-     - +1.388 %
-     - +1.079 %
+     - -1.349 %
+     - +0.791 %
    * - mean - 3 sigma to mean + 3 sigma
-     - -1.51 % to +1.52 %
+     - -1.42 % to +1.43 %
      -
    * - draws beyond 1 %, beyond 2 %
-     - 35, 0
-     - 1, 0
+     - 14, 0
+     - 0, 0
 
-The 3-sigma spread of 1.52 % stays within the specification's 2 %, and the
-stretch limit of 1 % is exceeded by 3.5 % of the draws.
+The 3-sigma spread of 1.43 % stays within the specification's 2 %, and the
+stretch limit of 1 % is exceeded by 1.4 % of the draws.
 
 .. figure:: cal_histogram.png
    :width: 90 %
@@ -517,8 +515,8 @@ stretch limit of 1 % is exceeded by 3.5 % of the draws.
 ===========================
 
 DNL and endpoint INL against code over the 30 mismatch samples are shown
-below. The worst DNL is 0.095 LSB and the worst INL 0.054 LSB, at the
-binary transitions at codes 16, 32 and 48.
+below. The worst DNL is 0.090 LSB, at the binary transitions at codes 16,
+32 and 48, and the worst INL 0.046 LSB.
 
 .. figure:: dnl_inl.png
    :width: 90 %
@@ -544,7 +542,7 @@ Phases A and B coincide, since the bridge's schematic is symmetric.
 The start-up waveform at tt is shown below: supply ramp, reset release,
 calibration (trim 16, 8, 12, 14, 15 in 35 cycles), one 50 us per phase
 full-scale pulse into 1 kOhm and 1 uF, and idle. The full-scale error is
-+0.30 % in both phases, the net charge 1.16 pC and the idle current
++0.30 % in both phases, the net charge 1.14 pC and the idle current
 62.1 uA, with the reference switched off at cal_done. The narrow spikes at
 14.5 us and 52.5 us, about 1 ns wide and about 1.5 pC each, come where the
 bridge leaves off for park1 at the start of calibration and of the pulse:
@@ -557,8 +555,8 @@ e1 rises to vdd and the load charges the floating e2 node.
    plots/lewstim_plots.toml, which runs the startup deck and records the
    trim bits, tt, ibias_scale 1.0, X).
 
-The startup bench took 305 to 459 s of CPU per run in that CI run (348 s at
-tt, ibias_scale 1.0), with 9576 to 10141 time points.
+The startup bench took 205 to 272 s of CPU per run in the CI run of 2938124
+(229 s at tt, ibias_scale 1.0), with 9716 to 10201 time points.
 
 9. Layout
 =========
@@ -728,7 +726,7 @@ oscillator, the pump and the stacked bridge exist as separate blocks under
 spice/hv and are not yet in the channel, whose bridge is Part 1's. The hv
 and hvstress benches of the channel's sign-off hold them in a fixture of
 their own with the sink and the level shifters, and their figures below
-come from the CI run of 56fb410 (schematic). The pump's own figures come
+come from the CI run of 2938124 (schematic). The pump's own figures come
 from its unit deck, run by hand through benches/hv/lewstim_hv.toml.
 
 12.1 Sequence
@@ -902,13 +900,13 @@ own vdd. Its figures are given in the table below.
      - slow_cold
      - fast
    * - net charge of the HV pulse (pC)
-     - 40.4
-     - 100.7
-     - 108.7
+     - 40.3
+     - 100.6
+     - 108.6
      - 12.6
    * - net charge of the normal pulse after it (pC)
      - 63.2
-     - 135.5
+     - 135.6
      - 137.6
      - 5.6
    * - largest device voltage against 3.6 V (ratio)
@@ -943,9 +941,11 @@ The following were not run, or were run only in part:
   transistor corner against the opposite passive corner) were run once on
   the schematics outside CI (doc/crossings.rst); tt with wcs and bcs
   passives was not run.
-* Mismatch runs are at tt only, 30 fixed-seed samples a row. The model's
-  Monte Carlo run uses a comparator offset sigma from a hand estimate,
-  since no mismatch row covers the comparator.
+* Mismatch runs are at tt only, 30 fixed-seed samples a row. ngspice draws
+  each device's mismatch as it expands the netlist, so a layout change that
+  reorders the extracted core's devices draws a different set of samples
+  with the same seeds. The model's Monte Carlo run uses a comparator offset
+  sigma from a hand estimate, since no mismatch row covers the comparator.
 * The offstate bench's operating points converge only through ngspice's
   transient fallback.
 * The vss return's resistance is a hand calculation at typical sheet
@@ -964,5 +964,3 @@ The following were not run, or were run only in part:
 * comparator_decide and the model bench's comparator run take more Newton
   iterations a run than their allotment of 20,000 (about 100,000 and
   40,000).
-* The cal_mismatch_stretch row (1 % under mismatch, stretch) is missed by
-  one of 30 samples (+1.08 %).

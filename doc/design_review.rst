@@ -8,12 +8,13 @@ lewstim design review table
 The plan of the channel was reviewed before any circuit existed, by working
 concrete cases through it by hand. A second reading of the plan against the
 specification added three cases later, and a review of the first landing
-added cases 14 to 19. The review of the plan of Part 2 added cases 20 to
-25, the review of the later landings cases 26 to 29, the review of the
-fourth landing cases 30 to 41, and a reading of the user documents case 42.
-Each finding below was fixed in the plan, the design or the documents, and
-names the test or run that covers it. A test that is not built yet is
-marked pending, and the same item stands in signoff/pending.
+added cases 14 to 19. The review of the plan of Part 2 added cases 20 to 25,
+the review of the later landings cases 26 to 29, the review of the fourth
+landing cases 30 to 41, a reading of the user documents case 42, and a run
+of the kit's rule LU.b on each part of the drawn core case 43. Each finding
+below was fixed in the plan, the design or the documents, and names the test
+or run that covers it. A test that is not built yet is marked pending, and
+the same item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -96,8 +97,8 @@ fix and the covering test.
      - Root-sum-square budget with the trim step term. DAC units are sized
        for 0.6 % sigma or better.
      - Monte Carlo calibration run of the real-number model (make
-       model-mc, 1000 draws, tt): mean +0.002 %, sigma 0.504 %, mean +-3
-       sigma -1.51 to +1.52 %, within the 2 % limit. The histogram is in
+       model-mc, 1000 draws, tt): mean +0.008 %, sigma 0.475 %, mean +-3
+       sigma -1.42 to +1.43 %, within the 2 % limit. The histogram is in
        the datasheet.
    * - 9
      - A startup deck at the 1 ns default step would take about 25 minutes of
@@ -394,3 +395,12 @@ fix and the covering test.
      - low
      - The datasheet's sections 3, 4.2 and 4.4, and the README, say both.
      - Documents only; the bridge is pending (case 28).
+   * - 43
+     - The top of XMrc's active in the core's bias row was 20.63 um from the
+       nearest substrate tie, over LU.b's 20 um; CI's DRC passed it, since
+       the kit's deck judges each N+ active polygon as a whole.
+     - medium
+     - A second substrate tie over the bias row's gate channel, which has
+       the PMOS row's NWell above it.
+     - DRC and LVS of signoff/lewstim_sink.toml; each part within 18 um of
+       a tie, measured once outside CI (datasheet, sections 9 and 13).

@@ -76,7 +76,7 @@ lewstim_hbridge, which it will replace.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 56fb410, which ran `signoff run` on the three configurations. The
+commit 2938124, which ran `signoff run` on the three configurations. The
 corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss,
 3.0 V, 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). Mismatch rows use 30
 fixed-seed samples at tt.
@@ -97,20 +97,20 @@ value over its runs.
 | fs_calibrated, calibrated full-scale error | startup | 4 corners x ibias_scale 0.9, 1.0, 1.1 | within 2 % | +0.43 % (fast, 1.0); range -0.24 to +0.43 % | met (stretch 1 % met too) |
 | function_typical | startup | tt, ibias_scale 1.0 | within 2 % | +0.30 % | met |
 | fs_untrimmed, error at trim code 16 | trim | 4 corners x 3 bias points | within 20 % | +11.30 % (fast, 1.1); range -9.15 to +11.30 % | met |
-| net_charge | startup | 12 runs | 250 pC | 1.15 pC (tt, 1.1) | met |
+| net_charge | startup | 12 runs | 250 pC | 1.15 pC (tt, 0.9) | met |
 | cal_cycles | startup | 12 runs | 60 | 35 | met (controller in d_cosim) |
 | idle_current | startup | tt, the reference switched off at cal_done | 200 uA | 62.1 uA | met |
 | powerup_charge | startup | 12 runs | 250 pC | 3.78 pC (slow, 0.9) | met |
-| dnl | dnl | 30 samples | 0.5 LSB | 0.095 LSB | met (stretch 0.25 LSB met too) |
-| unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.43 % | met |
+| dnl | dnl | 30 samples | 0.5 LSB | 0.090 LSB | met (stretch 0.25 LSB met too) |
+| unit_matching | dnl | 30 samples | 1 % sigma/mean | 0.45 % | met |
 | trim_span_down, trim_span_up | trim | 12 runs | 20 % | 24.18 %, 22.65 % | met |
-| trim_steps | trim | 30 samples | 0.5 step | 0.187 step | met |
+| trim_steps | trim | 30 samples | 0.5 step | 0.169 step | met |
 | compliance, 2 kOhm against 100 Ohm at 3.0 V | compliance | 4 corners | 1 % | 0.0001 % | met |
 | sink_stability, phase margin | stability | 4 corners, codes 1 and 63, 100 Ohm and 2 kOhm | 50 deg | 84.4 deg (fast) | met |
 | ctrl_reset, unknown outputs after reset | ctrl_reset (Icarus) | once | 0 | 0 | met |
 | off_short, off-state discharge (own row) | offstate | 4 corners | 90 % | 95.5 % (slow) | met |
-| cal_mismatch, calibrated error under mismatch (own row) | calsearch | 30 samples | within 2 % | +1.08 % (sample 24); range -0.83 to +1.08 % | met |
-| cal_mismatch_stretch (own row) | calsearch | 30 samples | within 1 % | +1.08 % (sample 24) | missed by one sample, stretch, gates nothing |
+| cal_mismatch, calibrated error under mismatch (own row) | calsearch | 30 samples | within 2 % | +0.79 % (sample 5); range -0.76 to +0.79 % | met |
+| cal_mismatch_stretch (own row) | calsearch | 30 samples | within 1 % | +0.79 % (sample 5) | met |
 | bridge_overlap, high-side hand-over (own row) | hbridge_timing | 4 corners | 0 to 10 ns | 8.27 ns (slow) | met |
 | bridge_make_before_break, low-side change (own row) | hbridge_timing | 4 corners | 0.5 ns | 3.53 ns (fast) | met |
 | levelup_powerup, shifter output with vddd absent or ramping (own row) | levelup_power | 4 corners | 0.3 V | 0.115 V (slow_cold) | met |
@@ -129,11 +129,6 @@ value over its runs.
 | hv_stress, device voltages over the stress rule (own row) | hvstress | 4 corners | 1 | 1.097 (fast, Nc1 gate to source); 1.0018 at tt | missed at tt and fast, pending |
 | hv_function_typical | hvpulse | tt | within 2 % | not run | pending |
 
-The level shifter's new keeper and capacitor (doc/failures.rst, 1.9) moved
-bridge_overlap from 7.61 to 8.27 ns at slow and levelup_powerup from 0.126
-to 0.115 V against the run of a3a81ed; the startup rows moved by at most
-0.31 pC of power-up charge.
-
 The drawn sink's configuration, signoff/lewstim_sink.toml, gave SIGNOFF PASS
 in the same run. Its rows are given in the table below.
 
@@ -151,8 +146,7 @@ trim_unit_length) were caught, and the only failing items were
 hv_function_typical, whose bench needs the high-compliance blocks in
 lewstim_afe, and the own row hv_stress, both in signoff/pending. The
 amplitude memory's configuration, signoff/lewstim_mem.toml, gave SIGNOFF
-OPEN with both of its rows pending. The stretch row cal_mismatch_stretch is
-printed as missed by one of 30 samples (+1.08 %) and gates nothing.
+OPEN with both of its rows pending. Every stretch row was met.
 
 Every bench prints its Newton iterations a run: newton_iterations from the
 last count that ngspice's rusage printed, or traniter for the startup
@@ -161,34 +155,25 @@ given in the table below against the allotments.
 
 | Bench | Newton iterations a run | Allotment |
 |---|---|---|
-| startup | 44,022 to 57,606 (traniter) | 60,000 |
-| trim, dnl, calsearch, compliance, stability, offstate | 562 to 6,451 | 20,000 |
+| startup | 43,328 to 56,717 (traniter) | 60,000 |
+| trim, dnl, calsearch, compliance, stability, offstate | 578 to 4,412 | 20,000 |
 | hbridge_timing | 12,132 to 14,081 | 20,000 |
 | levelup_power | 6,966 to 7,237 | 20,000 |
-| hv | 61,780 to 79,842 (traniter) | 30,000, over (pending) |
-| hvstress | 71,756 to 87,445 (traniter) | 25,000, over (pending) |
+| hv | 61,876 to 79,847 (traniter) | 30,000, over (pending) |
+| hvstress | 71,780 to 87,537 (traniter) | 25,000, over (pending) |
 | comparator_decide | 97,530 to 101,734 | 20,000, over (pending) |
 | model, its largest ngspice run | 38,703 to 40,521 | 20,000, over (pending) |
 
-The whole CI run took 1515 s of wall time on 8 cores and 9837 s of CPU (164
-CPU-minutes), both printed by .ci/run, against 1880 s and 158 CPU-minutes
-for the run of a3a81ed; the hv and hvstress benches took 406 to 640 s of
-CPU a run, and their time-outs are 30 minutes. On a 2-core machine the wall
-time is about half the CPU time plus 4 minutes, about 86 minutes. The
-startup bench's 12 runs took 9678 to 10261 accepted time points and 272 to
-357 s of CPU a run (466 to 604 s in the run of a3a81ed, with more of CI
-beside them), and its time-out is 30 minutes. The rule of 300 s a run has
-given way to the allotments of Newton iterations above. The startup
-measurement prints both phase lengths; every run gave 50000 ns for each.
-
-A later clean-clone run of `.ci/run` on commit 0df6e10, whose circuits,
-benches and limits are those of 56fb410 (its changes since are documents,
-a comment and one log reader shared in benches/measure.py), gave the same
-three verdicts and, in its report, the same worst figure for every row of
-the channel's table above. It took 1853 s of wall time on 8 cores and
-12009 s of CPU (200 CPU-minutes), both printed by .ci/run. ngspice's
-elapsed time a run was at most 438 s in startup, 654 s in hv and 735 s in
-hvstress, each within half of its bench's 30-minute time-out.
+The whole CI run took 1276 s of wall time on 8 cores and 7883 s of CPU (131
+CPU-minutes), both printed by .ci/run. On a 2-core machine the wall time is
+about half the CPU time plus 4 minutes, about 70 minutes. The hv and
+hvstress benches took 297 to 513 s of CPU a run, and the startup bench's 12
+runs 205 to 272 s with 9716 to 10201 accepted time points. ngspice's
+elapsed time a run was at most 274 s in startup, 458 s in hv and 521 s in
+hvstress, each within half of its bench's 30-minute time-out. The rule of
+300 s a run has given way to the allotments of Newton iterations above. The
+startup measurement prints both phase lengths; every run gave 50000 ns for
+each.
 
 The static calibration search and the startup bench were compared once
 outside CI at tt. calsearch without mismatch ends on trim code 15 with

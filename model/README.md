@@ -132,18 +132,18 @@ at 1.1).
 
 `make model-mc` calibrates the model 1000 times (seed 20241) from
 model/lewstim_tt.params with mismatch drawn per unit. The trim unit sigma
-(1.41 %) makes drawn trim tables match the mean trim step error of the trim
-bench's 30 samples, the DAC unit sigma (0.43 %) is that of the dnl bench's
-30 samples, the replica ratio sigma (0.27 %) and the bias chain's gain sigma
-(0.71 %) come from the calsearch and trim samples, and the comparator offset
+(1.60 %) makes drawn trim tables match the mean trim step error of the trim
+bench's 30 samples, the DAC unit sigma (0.45 %) is that of the dnl bench's
+30 samples, the replica ratio sigma (0.19 %) and the bias chain's gain sigma
+(0.66 %) come from the calsearch and trim samples, and the comparator offset
 sigma (4 nA) is a hand estimate from the kit's mismatch coefficients, not a
 simulation. The result is given in the table below, beside the 30 calsearch
 samples on transistors at tt.
 
 | Figure | Model, 1000 draws | Transistors, 30 samples |
 |---|---|---|
-| mean | +0.002 % | +0.121 % |
-| sigma | 0.504 % | 0.510 % |
-| worst | +1.388 % | +1.079 % |
-| mean - 3 sigma, mean + 3 sigma | -1.51 %, +1.52 % | |
-| beyond 1 %, beyond 2 % | 35, 0 | 1, 0 |
+| mean | +0.008 % | -0.038 % |
+| sigma | 0.475 % | 0.426 % |
+| worst | -1.349 % | +0.791 % |
+| mean - 3 sigma, mean + 3 sigma | -1.42 %, +1.43 % | |
+| beyond 1 %, beyond 2 % | 14, 0 | 0, 0 |

@@ -568,7 +568,8 @@ match their schematics in LVS (signoff/lewstim_sink.toml). Each NMOS row of
 lewstim_core has a substrate tie below it, and the bias row, which has the
 PMOS row's NWell above it, has a second tie above its gate channel. Every
 part of the N+ active is then within 18 um of a tie, under the 20 um of the
-kit's rule LU.b; the farthest is the right end of the output cascode. The
+kit's rule LU.b (GDS of make layout, ties grown in 0.5 um steps once outside
+CI, section 13); the farthest is the right end of the output cascode. The
 DAC, replica and reference-diode units sit in one common-centroid array
 inside a ring of dummies, and the trim units in their own array with end
 dummies. The unit sources return to vss over three TopMetal1 straps, 0.044
